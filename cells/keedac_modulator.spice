@@ -35,12 +35,12 @@ xdac VDD VSS vbp vbpc s2p s2n s1p s1n s0p s0n vgp vgn keedac_dac
 abridgein [CAL_START SPEED RST_N CLK th6 th5 th4 th3 th2 th1 th0]
 + [l_cal_start l_speed l_rst_n l_clk l_th6 l_th5 l_th4 l_th3 l_th2 l_th1 l_th0] keedac_to_logic
 alogic [l_cal_start l_speed l_rst_n l_clk l_th6 l_th5 l_th4 l_th3 l_th2 l_th1 l_th0]
-+ [l_spare l_calseg l_rst2 l_rst1 l_trim2 l_trim1 l_trim0 l_cal_busy
++ [l_calcount l_calseg l_rst2 l_rst1 l_trim2 l_trim1 l_trim0 l_cal_busy
 +  l_word15 l_word14 l_word13 l_word12 l_word11 l_word10 l_word9 l_word8
 +  l_word7 l_word6 l_word5 l_word4 l_word3 l_word2 l_word1 l_word0
 +  l_code2 l_code1 l_code0 l_d2 l_d1 l_d0] keedac_logic_model
-abridgeout [l_d0 l_d1 l_d2 l_rst1 l_rst2 l_calseg l_trim0 l_trim1 l_trim2]
-+ [d0 d1 d2 rst1 rst2 calseg trim0 trim1 trim2] keedac_from_logic
+abridgeout [l_d0 l_d1 l_d2 l_rst1 l_rst2 l_calseg l_trim0 l_trim1 l_trim2 l_calcount]
++ [d0 d1 d2 rst1 rst2 calseg trim0 trim1 trim2 calcount] keedac_from_logic
 abridgepins [l_code0 l_code1 l_code2
 +  l_word0 l_word1 l_word2 l_word3 l_word4 l_word5 l_word6 l_word7
 +  l_word8 l_word9 l_word10 l_word11 l_word12 l_word13 l_word14 l_word15 l_cal_busy]

@@ -9,6 +9,7 @@ module keedac_cal #(
   input  logic               msb,          // middle comparator, therm[3]
   output logic               cal_busy,
   output logic               cal_active,   // DAC word taken from the sequencer
+  output logic               cal_count,    // high on the counted cycles of a step
   output logic        [1:0]  low_bits,
   output logic               cal_seg,
   output logic        [2:0]  trim,
@@ -119,6 +120,7 @@ module keedac_cal #(
   // Busy and the segment switch come straight from flops to avoid decode
   // glitches on the analog switch drivers.
   assign cal_active = (state != IDLE);
+  assign cal_count  = counting;
   assign low_bits   = (state == STEP_A) ? 2'b00 :
                       (state == STEP_B) ? 2'b10 : 2'b11;
 

@@ -23,9 +23,8 @@ module keedac_cosim #(
     .trim      (out_vec[25:23]),
     .rst_int1  (out_vec[26]),
     .rst_int2  (out_vec[27]),
-    .cal_seg   (out_vec[28])
+    .cal_seg   (out_vec[28]),
+    .cal_count (out_vec[29])
   );
-
-  assign out_vec[29] = 1'b0;
 
 endmodule

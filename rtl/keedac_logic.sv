@@ -15,7 +15,8 @@ module keedac_logic #(
   output logic [2:0]  trim,
   output logic        rst_int1,
   output logic        rst_int2,
-  output logic        cal_seg
+  output logic        cal_seg,
+  output logic        cal_count
 );
 
   logic [2:0]         count;
@@ -38,6 +39,7 @@ module keedac_logic #(
     .msb        (therm[3]),
     .cal_busy   (cal_busy),
     .cal_active (cal_active),
+    .cal_count  (cal_count),
     .low_bits   (low_bits),
     .cal_seg    (cal_seg),
     .trim       (trim),

@@ -123,14 +123,14 @@ module tb_keedac_logic;
     .clk (clk), .rst_n (rst_n), .speed (speed), .cal_start (cal_start_short),
     .therm (therm), .dac (dac_short), .code (code_short), .word (word_short),
     .cal_busy (busy_short), .trim (trim_short), .rst_int1 (rst1_short),
-    .rst_int2 (rst2_short), .cal_seg (seg_short)
+    .rst_int2 (rst2_short), .cal_seg (seg_short), .cal_count ()
   );
 
   keedac_logic full_dut (
     .clk (clk), .rst_n (rst_n), .speed (speed), .cal_start (cal_start_full),
     .therm (therm), .dac (dac_full), .code (code_full), .word (word_full),
     .cal_busy (busy_full), .trim (trim_full), .rst_int1 (rst1_full),
-    .rst_int2 (rst2_full), .cal_seg (seg_full)
+    .rst_int2 (rst2_full), .cal_seg (seg_full), .cal_count ()
   );
 
   // MODELS
