@@ -12,12 +12,16 @@ xmsinkbc VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xmsinkp vpm IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 5 uA for the OTA legs
 
 * DAC UNIT SOURCE AND CASCODE REPLICA
-xmunit nsrc vbpd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the DAC unit
-xmcasc vbpd VBPC nsrc VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the DAC cascode
+xrdega VDD ndeg_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26 $ equal to the DAC unit's degeneration
+xrdegb ndeg_1 ndeg_2 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xrdegc ndeg_2 ndeg_3 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xrdegd ndeg_3 ndeg VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xmunit nsrc vbpd ndeg VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to the DAC unit
+xmcasc vbpd VBPC nsrc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the DAC cascode
 
 * DAC GATE FILTER
-* 1 MOhm and 10 pF put a 16 kHz pole on VBP, so the mirror's noise stays out of most of the band.
-* VBP drives gates only, so the filter carries no DC current and settles in about 60 us at power-up.
+* 1 MOhm and 20 pF put an 8 kHz pole on VBP, so the mirror's noise stays out of most of the band.
+* VBP drives gates only, so the filter carries no DC current and settles in about 120 us at power-up.
 xrfilt0 vbpd vbpf_1 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt1 vbpf_1 vbpf_2 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt2 vbpf_2 vbpf_3 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
@@ -26,12 +30,12 @@ xrfilt4 vbpf_4 vbpf_5 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt5 vbpf_5 vbpf_6 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt6 vbpf_6 vbpf_7 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt7 vbpf_7 VBP VSS sky130_fd_pr__res_high_po_0p35 l=124.6
-xcfilt VBP VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-cfiltbottom VDD VSS 1p
+xcfilt VBP VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+cfiltbottom VDD VSS 2p
 
-* CASCODE GATE, 0.3 V OF SOURCE DROP
-xrdrop VDD ndrop VSS sky130_fd_pr__res_high_po_0p35 l=58.059 $ 60 kOhm at 5 uA: the unit source keeps 0.3 V of VSD
-xmcascref VBPC VBPC ndrop VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ four cascode replicas carry 5 uA under the drop resistor
+* CASCODE GATE, 0.55 V OF SOURCE DROP
+xrdrop VDD ndrop VSS sky130_fd_pr__res_high_po_0p35 l=107.05 $ 110 kOhm at 5 uA: 0.25 V for the unit's degeneration and 0.3 V of VSD for its source
+xmcascref VBPC VBPC ndrop VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ four cascode replicas carry 5 uA under the drop resistor
 
 * OTA LEGS
 xmpm vpm vpm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ PMOS diode of the OTA legs, 5 uA
