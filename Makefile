@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine test signoff pending plots clean
+.PHONY: all deps cosim gmid sine test signoff pending plots layout layout-png clean
 
 all: cosim
 
@@ -12,7 +12,7 @@ build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so: $(wildcard rtl/*.
 	bash tools/build_cosim.sh build/cosim
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 gmid:
 	$(PYTHON) tools/gmid_sweep.py --out tables/gmid
@@ -32,6 +32,12 @@ plots:
 
 pending:
 	@cat signoff/pending
+
+layout: deps
+	$(PYTHON) layout/keedac_dac_core.py build/gds/keedac_dac_core.gds
+
+layout-png: layout
+	$(PYTHON) tools/plot_layout.py build/gds/keedac_dac_core.gds --out doc/dac_layout.png
 
 clean:
 	rm -rf build

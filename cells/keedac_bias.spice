@@ -5,11 +5,16 @@ xmip speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmin speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE MIRROR
-* Units of 2/2 um, 0.31 uA each: gm/ID 21, and 128 um2 in the reference for low flicker.
-xmref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
-xmsinkbp vbpd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ sets I_u; its noise moves every DAC cell
-xmsinkbc VBPC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 5 uA into the cascode-gate diodes
-xmsinkp vpm IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 5 uA for the OTA legs
+* Units of two 2/8 um in series, 0.31 uA each. The length holds the DAC sink's current within 1% of
+* IREF/8 while its drain follows VBP from 0.5 to 1.1 V over the corners.
+xmrefa IREF IREF ref_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
+xmrefb ref_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
+xmsinkbpa vbpd IREF sinkbp_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ sets I_u; its noise moves every DAC cell
+xmsinkbpb sinkbp_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xmsinkbca VBPC IREF sinkbc_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 5 uA into the cascode-gate diodes
+xmsinkbcb sinkbc_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xmsinkpa vpm IREF sinkp_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ 5 uA for the OTA legs
+xmsinkpb sinkp_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 
 * DAC UNIT SOURCE AND CASCODE REPLICA
 xrdega VDD ndeg_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26 $ equal to the DAC unit's degeneration

@@ -9,8 +9,6 @@ xsb2u0 nsb2u0 VBP nd2u0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb2u0 ncb2u0 VBPC nsb2u0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58 $ lvt, gm/ID 14 at L=0.5: 0.27 V of VSD left at slow_cold with the output 70 mV below VDD/2
 xpb2u0 IOP S2P ncb2u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 $ lvt: conducts at mid-rail with body at VDD, 1.62 V and -40 C
 xnb2u0 ION S2N ncb2u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb2u0 nsb2u0 VDD 1f
-cwcb2u0 ncb2u0 VDD 2f
 xrd2u1a VDD nd2u1_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u1b nd2u1_1 nd2u1_2 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u1c nd2u1_2 nd2u1_3 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -19,8 +17,6 @@ xsb2u1 nsb2u1 VBP nd2u1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb2u1 ncb2u1 VBPC nsb2u1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb2u1 IOP S2P ncb2u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb2u1 ION S2N ncb2u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb2u1 nsb2u1 VDD 1f
-cwcb2u1 ncb2u1 VDD 2f
 xrd2u2a VDD nd2u2_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u2b nd2u2_1 nd2u2_2 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u2c nd2u2_2 nd2u2_3 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -29,8 +25,6 @@ xsb2u2 nsb2u2 VBP nd2u2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb2u2 ncb2u2 VBPC nsb2u2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb2u2 IOP S2P ncb2u2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb2u2 ION S2N ncb2u2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb2u2 nsb2u2 VDD 1f
-cwcb2u2 ncb2u2 VDD 2f
 xrd2u3a VDD nd2u3_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u3b nd2u3_1 nd2u3_2 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd2u3c nd2u3_2 nd2u3_3 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -39,8 +33,6 @@ xsb2u3 nsb2u3 VBP nd2u3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb2u3 ncb2u3 VBPC nsb2u3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb2u3 IOP S2P ncb2u3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb2u3 ION S2N ncb2u3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb2u3 nsb2u3 VDD 1f
-cwcb2u3 ncb2u3 VDD 2f
 
 * CELL 1, 2 UNITS
 xrd1u0a VDD nd1u0_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -51,8 +43,6 @@ xsb1u0 nsb1u0 VBP nd1u0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb1u0 ncb1u0 VBPC nsb1u0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb1u0 IOP S1P ncb1u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb1u0 ION S1N ncb1u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb1u0 nsb1u0 VDD 1f
-cwcb1u0 ncb1u0 VDD 2f
 xrd1u1a VDD nd1u1_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd1u1b nd1u1_1 nd1u1_2 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xrd1u1c nd1u1_2 nd1u1_3 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -61,8 +51,6 @@ xsb1u1 nsb1u1 VBP nd1u1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb1u1 ncb1u1 VBPC nsb1u1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb1u1 IOP S1P ncb1u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb1u1 ION S1N ncb1u1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb1u1 nsb1u1 VDD 1f
-cwcb1u1 ncb1u1 VDD 2f
 
 * CELL 0, 1 UNIT
 xrd0u0a VDD nd0u0_1 VDD sky130_fd_pr__res_high_po_0p35 l=48.26
@@ -73,15 +61,17 @@ xsb0u0 nsb0u0 VBP nd0u0 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 
 xcb0u0 ncb0u0 VBPC nsb0u0 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xpb0u0 IOP S0P ncb0u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xnb0u0 ION S0N ncb0u0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
-cwsb0u0 nsb0u0 VDD 1f
-cwcb0u0 ncb0u0 VDD 2f
 
 * DUMMY UNIT
-* Fills the eighth place of the common-centroid array, shorted.
+* Fills the eighth place of the common-centroid array with every terminal on VDD. The drawn ring of
+* dummies around the array is shorted the same way and is not listed.
+xrddummya VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xrddummyb VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xrddummyc VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=48.26
+xrddummyd VDD VDD VDD sky130_fd_pr__res_high_po_0p35 l=48.26
 xsdummy VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcdummy VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xpdummy VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xndummy VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-* WIRE
-cwiop IOP VDD 15f
-cwion ION VDD 15f
 .ends keedac_dac_core
