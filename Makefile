@@ -6,9 +6,9 @@ PYTHON ?= python3
 
 all: cosim
 
-cosim: build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so
+cosim: build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so build/cosim/keedac_cosim_cal.so
 
-build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so: $(wildcard rtl/*.sv) tools/build_cosim.sh
+build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so build/cosim/keedac_cosim_cal.so: $(wildcard rtl/*.sv) tools/build_cosim.sh
 	bash tools/build_cosim.sh build/cosim
 
 deps:

@@ -49,7 +49,7 @@ gservop vgp 0 servo 0 100u
 gservon 0 vgn servo 0 100u
 
 * INTEGRATOR
-xint1 vddi 0 inp inn vgp vgn outp outn vcm ib1 speed rst t2 t1 t0 gp gn cms cmg keedac_int1
+xint1 vddi 0 inp inn vgp vgn outp outn vcm ib1 speed speed 0 rst t2 t1 t0 gp gn cms cmg keedac_int1
 
 * LOADS
 rsump outp sump 14k

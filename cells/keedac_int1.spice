@@ -1,4 +1,4 @@
-.subckt keedac_int1 VDD VSS INP INN VGP VGN OUTP OUTN VCM IBIAS SPEED RST T2 T1 T0 GP GN CMS CMG
+.subckt keedac_int1 VDD VSS INP INN VGP VGN OUTP OUTN VCM IBIAS SPEED BANK_N TUNE RST T2 T1 T0 GP GN CMS CMG
 
 * INPUT RESISTORS
 xrinp0 INP rinp_1 VSS sky130_fd_pr__res_high_po_0p35 l=8.968 $ eight segments of 9.9k: 79 kOhm per side, full scale 0.70 V with 1.25 uA units
@@ -19,8 +19,10 @@ xrinn6 rinn_6 rinn_7 VSS sky130_fd_pr__res_high_po_0p35 l=8.968
 xrinn7 rinn_7 VGN VSS sky130_fd_pr__res_high_po_0p35 l=8.968
 
 * LOGIC
-xminvspeedp speedb SPEED VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverters for the local complements
-xminvspeedn speedb SPEED VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xminvbankp bank BANK_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverters for the local complements
+xminvbankn bank BANK_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xminvtunep tuneb TUNE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminvtunen tuneb TUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xminvrstp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminvrstn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xminvt0p tb0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,8 +52,8 @@ xmtrim2pp VGP tb2 t2p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.6
 xc1trim2p t2p OUTN sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
 cc1trim2pbottom OUTN VSS 2.88f
 * C1 P SIDE, 3X BANK
-xmbankpn VGP speedb bankp VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ lvt, wide: the 3x bank carries the whole integrating current at SPEED low
-xmbankpp VGP SPEED bankp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbankpn VGP bank bankp VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ lvt, wide: the 3x bank carries the whole integrating current at SPEED low
+xmbankpp VGP BANK_N bankp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xc3fixp bankp OUTN sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
 cc3fixpbottom OUTN VSS 29.5f
 xmtrim30pn bankp T0 t30p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -66,6 +68,26 @@ xmtrim32pn bankp T2 t32p VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=
 xmtrim32pp bankp tb2 t32p VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xc3trim2p t32p OUTN sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55
 cc3trim2pbottom OUTN VSS 8.64f
+* C1 P SIDE, TUNING CAPACITOR
+* Twelve units of the same perimeter-to-area ratio as the code-3 banks, so that 4x plus 12x stays
+* exactly 16x at every corner. Gates on both plates leave no bottom plate on the output outside tuning.
+xmtunevpn VGP TUNE tunevp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt transmission gates; their resistance only shifts the ramp, not its slope
+xmtunevpp VGP tuneb tunevp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xctunep0 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep1 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep2 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep3 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep4 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep5 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep6 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep7 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep8 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep9 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep10 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunep11 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+cctunepbottom tuneop VSS 143f
+xmtuneopn tuneop TUNE OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtuneopp tuneop tuneb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * RESET P SIDE
 xmrstpn VGP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reset gate at mid-rail
 xmrstpp VGP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -86,8 +108,8 @@ xmtrim2np VGN tb2 t2n VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.6
 xc1trim2n t2n OUTP sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
 cc1trim2nbottom OUTP VSS 2.88f
 * C1 N SIDE, 3X BANK
-xmbanknn VGN speedb bankn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmbanknp VGN SPEED bankn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanknn VGN bank bankn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanknp VGN BANK_N bankn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xc3fixn bankn OUTP sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
 cc3fixnbottom OUTP VSS 29.5f
 xmtrim30nn bankn T0 t30n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -102,6 +124,24 @@ xmtrim32nn bankn T2 t32n VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=
 xmtrim32np bankn tb2 t32n VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xc3trim2n t32n OUTP sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55
 cc3trim2nbottom OUTP VSS 8.64f
+* C1 N SIDE, TUNING CAPACITOR
+xmtunevnn VGN TUNE tunevn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtunevnp VGN tuneb tunevn VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xctunen0 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen1 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen2 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen3 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen4 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen5 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen6 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen7 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen8 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen9 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen10 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+xctunen11 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
+cctunenbottom tuneon VSS 143f
+xmtuneonn tuneon TUNE OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtuneonp tuneon tuneb OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * RESET N SIDE
 xmrstnn VGN RST OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrstnp VGN rstb OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

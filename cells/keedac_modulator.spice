@@ -17,7 +17,7 @@ xbias VDD VSS IREF SPEED vbp vbpc ib1 ib2 keedac_bias
 
 * LOOP FILTER
 * Each integrator's loop-break ports are joined here: gate to virtual ground, sense to common-mode amplifier.
-xint1 VDD VSS INP INN vgp vgn o1p o1n vcm ib1 SPEED rst1 trim2 trim1 trim0 vgp vgn cm1 cm1 keedac_int1
+xint1 VDD VSS INP INN vgp vgn o1p o1n vcm ib1 SPEED bank_n tunecap rst1 trim2 trim1 trim0 vgp vgn cm1 cm1 keedac_int1
 xint2 VDD VSS o1p o1n o2p o2n vcm ib2 SPEED rst2 calseg vg2p vg2n vg2p vg2n cm2 cm2 keedac_int2
 xsummer VSS o1p o1n o2p o2n s2n s2p s1n s1p s0n s0p sump sumn keedac_summer
 
@@ -31,16 +31,16 @@ xdac VDD VSS vbp vbpc s2p s2n s1p s1n s0p s0n vgp vgn keedac_dac
 
 * LOGIC
 * keedac_logic_model is the Verilated keedac_cosim, given by the testbench. d_cosim takes each
-* vector from its top bit down, so the lists below run from bit 10 and bit 29 to bit 0.
+* vector from its top bit down, so the lists below run from bit 10 and bit 31 to bit 0.
 abridgein [CAL_START SPEED RST_N CLK th6 th5 th4 th3 th2 th1 th0]
 + [l_cal_start l_speed l_rst_n l_clk l_th6 l_th5 l_th4 l_th3 l_th2 l_th1 l_th0] keedac_to_logic
 alogic [l_cal_start l_speed l_rst_n l_clk l_th6 l_th5 l_th4 l_th3 l_th2 l_th1 l_th0]
-+ [l_calcount l_calseg l_rst2 l_rst1 l_trim2 l_trim1 l_trim0 l_cal_busy
++ [l_tunecap l_bank_n l_calcount l_calseg l_rst2 l_rst1 l_trim2 l_trim1 l_trim0 l_cal_busy
 +  l_word15 l_word14 l_word13 l_word12 l_word11 l_word10 l_word9 l_word8
 +  l_word7 l_word6 l_word5 l_word4 l_word3 l_word2 l_word1 l_word0
 +  l_code2 l_code1 l_code0 l_d2 l_d1 l_d0] keedac_logic_model
-abridgeout [l_d0 l_d1 l_d2 l_rst1 l_rst2 l_calseg l_trim0 l_trim1 l_trim2 l_calcount]
-+ [d0 d1 d2 rst1 rst2 calseg trim0 trim1 trim2 calcount] keedac_from_logic
+abridgeout [l_d0 l_d1 l_d2 l_rst1 l_rst2 l_calseg l_trim0 l_trim1 l_trim2 l_calcount l_bank_n l_tunecap]
++ [d0 d1 d2 rst1 rst2 calseg trim0 trim1 trim2 calcount bank_n tunecap] keedac_from_logic
 abridgepins [l_code0 l_code1 l_code2
 +  l_word0 l_word1 l_word2 l_word3 l_word4 l_word5 l_word6 l_word7
 +  l_word8 l_word9 l_word10 l_word11 l_word12 l_word13 l_word14 l_word15 l_cal_busy]

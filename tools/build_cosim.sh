@@ -1,14 +1,29 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 OUTDIR" >&2
+if [ $# -lt 1 ] || [ $# -eq 2 ]; then
+    echo "usage: $0 OUTDIR [NAME -GPARAMETER=VALUE ...]" >&2
     exit 2
 fi
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 mkdir -p "$1"
 OUTDIR=$(cd "$1" && pwd)
+shift
+
+# A variant for one bench, for example -GTRIM_RESET=0, is built alone under its own name
+if [ $# -gt 0 ]; then
+    if [[ ! $1 =~ ^keedac_cosim_[a-z0-9_]+$ ]]; then
+        echo "build_cosim: variant name $1 must start with keedac_cosim_" >&2
+        exit 2
+    fi
+    for override in "${@:2}"; do
+        if [[ ! $override =~ ^-G[A-Z0-9_]+=[0-9]+$ ]]; then
+            echo "build_cosim: $override is not a -GPARAMETER=VALUE override" >&2
+            exit 2
+        fi
+    done
+fi
 
 for tool in ngspice verilator g++ nm; do
     if ! command -v "$tool" >/dev/null; then
@@ -59,10 +74,17 @@ build() {
         tail -n 40 "$work/build.log" >&2
         exit 1
     fi
-    cp "$work/$name.so" "$OUTDIR/$name.so"
+    # A new inode, so that ngspice runs still holding the old library are not disturbed
+    cp "$work/$name.so" "$OUTDIR/$name.so.new"
+    mv -f "$OUTDIR/$name.so.new" "$OUTDIR/$name.so"
     echo "built $OUTDIR/$name.so"
 }
 
 # LIBRARIES
+if [ $# -gt 0 ]; then
+    build "$@"
+    exit 0
+fi
 build keedac_cosim
 build keedac_cosim_short -GSETTLE=64 -GLOG2N=8
+build keedac_cosim_cal -GSETTLE=32 -GLOG2N=6

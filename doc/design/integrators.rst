@@ -10,11 +10,54 @@ First integrator
 ----------------
 
 - Input resistors are res_high_po, 79 kOhm per side in eight segments.
-- C1 per side is a 1x bank of 0.6 pF and a 3x bank of 1.8 pF, which SPEED low connects to the
-  virtual ground. Each bank is 0.82 of its nominal value fixed plus binary trim capacitors of 0.06,
-  0.12 and 0.24 of nominal, so C = Cnom (0.82 + 0.06 code), with code 3 giving the nominal value.
+- C1 per side is a 1x bank of 0.6 pF and a 3x bank of 1.8 pF, which BANK_N low connects to the
+  virtual ground. The logic drives BANK_N low at SPEED low, and during tuning at SPEED high. Each
+  bank is 0.82 of its nominal value fixed plus binary trim capacitors of 0.06, 0.12 and 0.24 of
+  nominal, so C = Cnom (0.82 + 0.06 code), with code 3 giving the nominal value.
+- A tuning capacitor of 7.2 pF per side, 12 times the 1x bank, is connected by TUNE, which the logic
+  drives high only during tuning at SPEED low. It has no trim.
 - RST high shorts each side's capacitors from the virtual ground to the output.
-- Inverters inside the cell make the complements of SPEED, RST and T2..T0.
+- SPEED goes to the OTA only. Inverters inside the cell make the complements of BANK_N, TUNE, RST
+  and T2..T0.
+
+Tuning capacitance
+------------------
+
+The tuning step times a ramp of integrator 1 across the ladder (logic.rst), and it needs a slow
+ramp, about 24 cycles from the lowest threshold to the highest, to resolve k1 to a few percent.
+Both speeds therefore tune on four times their operating capacitance at the trim code TRIM_RESET
+(3):
+
+=====  =================  ==========================  =====
+SPEED  operating C1       tuning C1                   ratio
+=====  =================  ==========================  =====
+high   1x bank            1x and 3x banks             4
+low    1x and 3x banks    both banks and 12x          4
+=====  =================  ==========================  =====
+
+At SPEED high the 3x bank already gives the ratio, and because both banks carry the same trim it
+holds at every code. At SPEED low the clock period and the capacitance are both four times those at
+SPEED high, so the plain ramp crosses the ladder in about 6 cycles and resolves k1 only to about
+13% (review row R11). More ramps from other starting points do not help, because with the DAC
+switching on the falling edge and odd levels, the sampled ramp only ever lands on two phases of
+the clock. We added the tuning capacitor instead, which makes the speed low tuning the speed high
+one in every detail.
+
+The tuning capacitor is twelve units of 20.80 x 14.17 um per side, 3537 um2 in all. Their
+perimeter-to-area ratio equals that of the two banks at code 3, so the kit's area and perimeter
+coefficients give a ratio of 4.000 at the typical, high and low capacitor corners (worked from
+the kit's capacitor model, not simulated). The 1x and 3x banks have different shapes, and their
+ratio moves from 3.98 to 4.02 over the same corners, which the SPEED high tuning takes as a k1
+error of up to 0.6%. The tuning capacitor is not trimmed, so the logic works out its limits from
+TRIM_RESET (logic.rst).
+
+Both plates of the tuning capacitor have a transmission gate (8 um nfet_01v8_lvt and 8 um
+pfet_01v8_lvt), so that outside tuning its 143 fF of bottom plate hangs on neither the output
+nor the virtual ground. The two gates in series are about 7 kOhm at slow_cold; they shift the ramp
+by a few millivolts but do not change its slope. With both banks or the tuning capacitor connected,
+a copy of int1_loop with BANK_N low at SPEED high and TUNE high at SPEED low, run outside the bench
+set at all five corners, gave a differential phase margin of 55.8 degrees worst (fast_cold_lv,
+SPEED low) and 56.1 degrees at SPEED high, so the ramps are clean.
 
 Second integrator
 -----------------
@@ -30,7 +73,7 @@ At slow_cold a 1 um lvt nfet with its source at 0.84 V conducts only about 92 kO
 39 kOhm). A switch in series with a capacitor puts a zero into the integrator, which showed up as a
 phase lead of about 1 ns at 10 MHz in the first cut. The trim gates are therefore transmission gates
 of 4, 8 and 16 um (1x bank) and 8, 16 and 32 um (3x bank), and the bank gates are 80 um of each
-device. From the gate resistance, the phase lead left by the 3x bank is estimated at about 0.5 ns,
+device. The tuning capacitor's gates are 8 um, because they only carry the ramp. From the gate resistance, the phase lead left by the 3x bank is estimated at about 0.5 ns,
 which is small against the 200 ns clock period at SPEED low.
 
 Ports
@@ -44,7 +87,9 @@ VGP, VGN       in/out     virtual grounds, for the DAC and its return (int1)
 OUTP, OUTN     out        integrator outputs
 VCM            in         common-mode reference
 IBIAS          in         OTA bias current from keedac_bias
-SPEED          in         high for 20 MHz, low for 5 MHz (adds the 3x banks)
+SPEED          in         high for 20 MHz, low for 5 MHz (OTA current and compensation, and int2's 3x bank)
+BANK_N         in         low connects the 3x bank of C1 (int1)
+TUNE           in         high connects the tuning capacitor of C1 (int1)
 RST            in         high shorts the integrating capacitors
 T2, T1, T0     in         C1 trim code, both banks (int1)
 CAL            in         high inserts the 3 x 98 kOhm segment (int2)
@@ -60,16 +105,17 @@ Closed-loop lag
 int1_loop prints lag_ns, the delay of the closed-loop response from the input pins against an ideal
 integrator. The excess phase is taken at two frequencies (1 and 5 MHz at SPEED high, 0.25 and
 1.25 MHz at SPEED low) and fitted as e = wl/w - w tau, so the leak of the finite DC gain drops out.
-int2_loop prints the same figure for the second integrator.
+int2_loop prints the same figure for the second integrator. The table is from both benches at
+every corner (schematic) after the tuning capacitor was added, with the bias cell of the same tree.
 
 =============  ===============  ===============  ===============  ===============
 Corner         int1, SPEED 1    int1, SPEED 0    int2, SPEED 1    int2, SPEED 0
 =============  ===============  ===============  ===============  ===============
-tt             1.58 ns          7.24 ns          1.90 ns          8.57 ns
-slow_cold      1.51 ns          6.44 ns          1.87 ns          7.96 ns
-slow_hot       1.95 ns          9.11 ns          2.43 ns          11.1 ns
-slow_hot_hv    1.85 ns          8.73 ns          2.27 ns          10.5 ns
-fast_cold_lv   1.35 ns          5.92 ns          1.59 ns          6.89 ns
+tt             1.60 ns          7.24 ns          1.89 ns          8.53 ns
+slow_cold      1.49 ns          6.22 ns          1.81 ns          7.69 ns
+slow_hot       1.97 ns          9.05 ns          2.40 ns          11.0 ns
+slow_hot_hv    1.90 ns          8.86 ns          2.29 ns          10.6 ns
+fast_cold_lv   1.33 ns          5.78 ns          1.56 ns          6.69 ns
 =============  ===============  ===============  ===============  ===============
 
 At SPEED low the lag is a similar share of the 200 ns clock period as at SPEED high.

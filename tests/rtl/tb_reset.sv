@@ -12,8 +12,8 @@ module tb_reset;
 
   logic [2:0]  dac, code, trim;
   logic [15:0] word;
-  logic        cal_busy, rst_int1, rst_int2, cal_seg, cal_count;
-  logic [29:0] out_vec;
+  logic        cal_busy, rst_int1, rst_int2, cal_seg, cal_count, bank_n, tune_cap;
+  logic [31:0] out_vec;
 
   int unknown = 0;
 
@@ -21,7 +21,8 @@ module tb_reset;
     .clk (clk), .rst_n (rst_n), .speed (speed), .cal_start (cal_start),
     .therm (therm), .dac (dac), .code (code), .word (word),
     .cal_busy (cal_busy), .trim (trim), .rst_int1 (rst_int1),
-    .rst_int2 (rst_int2), .cal_seg (cal_seg), .cal_count (cal_count)
+    .rst_int2 (rst_int2), .cal_seg (cal_seg), .cal_count (cal_count),
+    .bank_n (bank_n), .tune_cap (tune_cap)
   );
 
   keedac_cosim cosim (
@@ -43,8 +44,9 @@ module tb_reset;
           + unknown_bits(64'(word), 16) + unknown_bits(64'(cal_busy), 1)
           + unknown_bits(64'(trim), 3) + unknown_bits(64'(rst_int1), 1)
           + unknown_bits(64'(rst_int2), 1) + unknown_bits(64'(cal_seg), 1)
-          + unknown_bits(64'(cal_count), 1)
-          + unknown_bits(64'(out_vec), 30);
+          + unknown_bits(64'(cal_count), 1) + unknown_bits(64'(bank_n), 1)
+          + unknown_bits(64'(tune_cap), 1)
+          + unknown_bits(64'(out_vec), 32);
     if (found != 0)
       $display("%0d unknown output bits %s", found, when);
     unknown += found;

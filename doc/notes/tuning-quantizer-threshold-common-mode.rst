@@ -1,0 +1,23 @@
+Tuning: the thresholds move with the summer's common mode
+=========================================================
+
+The transistor-level tuning runs chose codes two to five steps above the right one at every corner
+but fast_cold_lv (table in logic.rst). The tuning itself did what it should. In a first run at tt
+and SPEED high, with the comparator of that time (lvt pairs of 4/1 um), the summer ramped at 0.52
+loop units a cycle on the 4x bank, which is k1 = 2.08 at code 3, but the outer comparators tripped
+at about -5.4 and +5.3 units against -6 and +6 on the ladder. The fit over the crossings then read
+a threshold step about 10% short, so the logic took k1 as 10% high and chose code 5.
+
+Each comparator's preamplifier subtracts its reference pair (the ladder taps, around the ladder's
+VCM) from its signal pair (the summer outputs), four equal nfets on one tail. The two pairs balance
+exactly at the tap difference only when both have the same common mode. The integrator OTAs hold
+their outputs about 20 mV above VCM, and during tuning the summer's common mode sat 8 to 17 mV
+above the ladder's (``summer_cm_mv`` of the tuning bench). In a ramp of the quantizer alone at tt,
+with the present comparator (a differential ramp through 6 kOhm, run outside the bench set), the
+thresholds were within 0.005 units of -6 to +6 with the input common mode at VDD/2, and at -4.85,
+-3.11, -1.51, +1.51, +3.11 and +4.85 units with it 15 mV higher, 19 to 24% short.
+
+The fix belongs to the quantizer or to the common mode of the summer, and neither is changed here.
+The loop sees the same short thresholds in normal operation, as a quantizer gain well above one.
+Until then ``tuning_k1`` stays open: the tuning trims k1 against the thresholds the comparators
+really have, and the row measures it against the ladder's taps.

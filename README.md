@@ -48,10 +48,10 @@ through d_cosim and Verilator.
 | RST_N | in | low clears the logic, restores nominal weights and trim, and shorts both integrator capacitors |
 | CODE[2:0] | out | raw code, registered on the rising edge (level = 2 CODE - 7) |
 | WORD[15:0] | out | corrected word, two's complement, registered one clock after CODE |
-| CAL_BUSY | out | high while calibration runs (3 x (256 + 16384) cycles) |
+| CAL_BUSY | out | high while tuning and calibration run (tuning of about 100 cycles, at most 534, then 3 x (256 + 16384) cycles) |
 
-The C1 trim is held at its nominal code until the tuning step exists, so calibration measures the
-DAC weights only.
+Calibration first sets the C1 trim by timing a ramp of the first integrator against the clock and
+the ladder, then measures the DAC weights with that trim.
 
 ## Results
 
