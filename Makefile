@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine test signoff pending plots layout layout-png clean
+.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed test signoff pending plots layout layout-png clean
 
 all: cosim
 
@@ -17,13 +17,25 @@ deps:
 gmid:
 	$(PYTHON) tools/gmid_sweep.py --out tables/gmid
 
-sine: deps cosim
+sine: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+
+RECORDS := signoff/records/records.toml
+CROSSED_BENCHES := int1_loop int2_loop summer_step comparator retime noise dac_weights
+
+sine-5m: deps cosim layout
+	$(SIGNOFF) sim $(RECORDS) sine_5m --corner tt --out build/records/sine_5m
+
+corner-sines: deps cosim layout
+	bash tools/corner_sines.sh build/records/corner_sines slow_hot slow_hot_hv fast_cold_lv
+
+crossed: deps cosim layout
+	bash tools/crossed.sh build/records/crossed $(CROSSED_BENCHES)
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 plots:

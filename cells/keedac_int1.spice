@@ -52,8 +52,13 @@ xmtrim2pp VGP tb2 t2p VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.6
 xc1trim2p t2p OUTN sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
 cc1trim2pbottom OUTN VSS 2.88f
 * C1 P SIDE, 3X BANK
-xmbankpn VGP bank bankp VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ lvt, wide: the 3x bank carries the whole integrating current at SPEED low
-xmbankpp VGP BANK_N bankp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* Two switches in series with their middle held at VCM while the bank is open: a single open
+* switch passed about 10 nA between the virtual ground and the bank, whose node follows the output.
+xmbankpn VGP bank bankmp VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ lvt, wide: the 3x bank carries the whole integrating current at SPEED low
+xmbankpp VGP BANK_N bankmp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbankbpn bankmp bank bankp VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbankbpp bankmp BANK_N bankp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanksp bankmp BANK_N VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the middle of the open switch at VCM, so the floating bank leaks nothing into the virtual ground
 xc3fixp bankp OUTN sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
 cc3fixpbottom OUTN VSS 29.5f
 xmtrim30pn bankp T0 t30p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -108,8 +113,11 @@ xmtrim2np VGN tb2 t2n VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.6
 xc1trim2n t2n OUTP sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
 cc1trim2nbottom OUTP VSS 2.88f
 * C1 N SIDE, 3X BANK
-xmbanknn VGN bank bankn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
-xmbanknp VGN BANK_N bankn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanknn VGN bank bankmn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanknp VGN BANK_N bankmn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbankbnn bankmn bank bankn VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbankbnp bankmn BANK_N bankn VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmbanksn bankmn BANK_N VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc3fixn bankn OUTP sky130_fd_pr__cap_mim_m3_1 w=27.02 l=27.02
 cc3fixnbottom OUTP VSS 29.5f
 xmtrim30nn bankn T0 t30n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,0 +1,25 @@
+Keedac sine record, -6 dBFS at 5 MHz
+.include ../cells/keedac_modulator.spice
+.model keedac_logic_model d_cosim simulation="$ROOT/build/cosim/keedac_cosim.so" delay=100p
+
+* RECORD
+* Edges at 10 ns + k x 200 ns; reset ends at edge 8, the record starts at edge 74 and holds 1024 cycles.
+* The trim stays at its reset code 3, the nominal code for tt.
+* The sine sits in bin 7 of the record, 34.1796875 kHz, 0.35 V differential peak (half of 0.70 V).
+.param amp=0.175 fin=34.1796875k
+.param speed=0 period=200n
+
+* SOURCES
+vsigp sigp 0 sin({vdd/2} {amp} {fin})
+vsign sign 0 sin({vdd/2} {-amp} {fin})
+rcal cal_start 0 1k
+.include modulator_harness.inc
+
+.control
+set num_threads=1
+option bypass=1
+save v(code2) v(code1) v(code0)
+* The maximum step scales with the clock period: 8 ns here against 2 ns at 20 MHz.
+tran 4n 219.61u 0 8n
+wrdata codes.txt v(code2) v(code1) v(code0)
+.endc
