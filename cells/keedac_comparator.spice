@@ -1,32 +1,49 @@
 .subckt keedac_comparator VDD VSS CLK INP INN REFP REFN Q QB
 
+* PREAMPLIFIER BIAS
+* 590k into a diode sets about 1.8 uA at tt, and the tail mirrors it twelve times. The tap
+* after three segments biases the cascodes about 0.45 V below VDD.
+xrb0 VDD rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb3 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb4 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb5 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb6 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xrb7 rb7 nbias VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xmbias nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtail ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.4 pd=25.2 ps=37.7 $ 22 uA at tt, saturated with 0.13 V at slow_cold
+
 * PREAMPLIFIER
 * The reference is subtracted here, continuously, so the StrongARM's kickback never reaches the
 * summer or the ladder taps. Left branch carries INP and REFN, right branch INN and REFP, so pap
 * rises above pan when (INP - INN) > (REFP - REFN).
-* gm/ID 17 at 1.1 uA/um (L=1): 4.3 uA a device, gain of about 3 into 40k
-xmpip pan INP ptail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpin pap INN ptail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprn pan REFN ptail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprp pap REFP ptail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 18k tail sets about 17 uA at tt; 40k loads keep the output pole near 0.6 ns
-xrptail ptail VSS VSS sky130_fd_pr__res_high_po w=0.69 l=37
-xrploadn VDD pan VSS sky130_fd_pr__res_high_po w=0.69 l=83.8
-xrploadp VDD pap VSS sky130_fd_pr__res_high_po w=0.69 l=83.8
+* Regular nfets match better than lvt (3.4 against 5.5 mV um), and at gm/ID 21 (0.35 uA/um) they
+* leave the tail enough headroom at mid-rail. The four devices are equal, which keeps the outer
+* thresholds on the ladder.
+xmpip can INP ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmpin cap INN ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmprn can REFN ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmprp cap REFP ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+* Cascodes keep the Miller capacitance of the wide pairs off the summer.
+xmcn pan rb3 can VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcp pap rb3 cap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 42k loads: gain of 5 at tt and 4 at slow_hot, output pole near 0.7 ns
+xrploadn VDD pan VSS sky130_fd_pr__res_high_po w=0.69 l=88
+xrploadp VDD pap VSS sky130_fd_pr__res_high_po w=0.69 l=88
 
 * TAIL
 * on-switch at full gate drive (450 uA/um at L=0.15)
 xmt tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* Small, because the preamplifier's gain divides its offset
-xmip dp pap tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmin dn pan tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The preamplifier's gain divides the offset of this pair and of the latch.
+xmip dp pap tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin dn pan tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH
-* gm/ID 10 at 28 uA/um (L=0.15) in regeneration
-xmln sn rn dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn2 rn sn dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmln sn rn dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn2 rn sn dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlp sn rn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrp2 rn sn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -58,10 +75,14 @@ xmbp1 bs set VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 xmbp2 QB Q bs VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * WIRING
-cwtail tail VSS 2f
-cwptail ptail VSS 2f
+cwnbias nbias VSS 2f
+cwrb3 rb3 VSS 1f
+cwptail ptail VSS 3f
+cwcan can VSS 1f
+cwcap cap VSS 1f
 cwpap pap VSS 2f
 cwpan pan VSS 2f
+cwtail tail VSS 2f
 cwdp dp VSS 2f
 cwdn dn VSS 2f
 cwsn sn VSS 2f
