@@ -3,23 +3,13 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
+from runlog import printed
 from sndr import read_levels
 
 LEVELS = 7
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise SystemExit(f"the run log has no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise SystemExit(f"the run log's {name} is not a number: {found[-1]}")
 
 
 def code_error_pct(mean_level, vdiff, rin_ohm, source_ohm, unit_a):

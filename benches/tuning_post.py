@@ -3,23 +3,14 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from runlog import printed
+
 NOMINAL_K1 = 2.06
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise SystemExit(f"the run log has no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise SystemExit(f"the run log's {name} is not a number: {found[-1]}")
 
 
 def read_ramp(path):
