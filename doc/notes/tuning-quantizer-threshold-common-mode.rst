@@ -21,3 +21,12 @@ The fix belongs to the quantizer or to the common mode of the summer, and neithe
 The loop sees the same short thresholds in normal operation, as a quantizer gain well above one.
 Until then ``tuning_k1`` stays open: the tuning trims k1 against the thresholds the comparators
 really have, and the row measures it against the ladder's taps.
+
+A preamplifier with a tail of its own for each pair (two mirrored tails of half the current) was
+tried on a copy of the comparator that has regular 16/0.5 um pairs. With the signal's common mode
+15 mV above the ladder's, the seven thresholds then sat within 1.1 mV of the taps at tt on nominal
+devices. Over 30 mismatch samples at tt the offsets of the outer comparators rose to 7.9 and 13.2 mV
+sigma, because at two and three LSB both pairs balance near the end of their range, where any
+mismatch of the tails or pairs moves the threshold most. It was not kept. A preamplifier with a
+wider linear range (degenerated pairs) or a summer whose common mode follows the ladder's VCM is
+the next step.
