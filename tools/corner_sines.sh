@@ -14,8 +14,8 @@ mkdir -p "$OUTDIR"
 # RUNS
 # The sine after tuning and calibration, and the corner's noise estimate, side by side.
 for corner in "$@"; do
-    signoff sim "$CONFIG" sine_tuned --corner "$corner" --out "$OUTDIR/sine_$corner" >"$OUTDIR/sine_$corner.log" 2>&1 &
-    signoff sim "$CONFIG" noise --corner "$corner" --out "$OUTDIR/noise_$corner" >"$OUTDIR/noise_$corner.log" 2>&1 &
+    signoff sim "$CONFIG" sine_tuned --corner "$corner" -j 1 --out "$OUTDIR/sine_$corner" >"$OUTDIR/sine_$corner.log" 2>&1 &
+    signoff sim "$CONFIG" noise --corner "$corner" -j 1 --out "$OUTDIR/noise_$corner" >"$OUTDIR/noise_$corner.log" 2>&1 &
 done
 wait
 

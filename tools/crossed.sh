@@ -13,12 +13,12 @@ CORNERS=$(sed -n 's/^name = "\(x_[a-z_]*\)"$/\1/p' "$CONFIG")
 mkdir -p "$OUTDIR"
 
 # RUNS
-# Four at a time, each in its own folder.
+# Four at a time, each in its own folder, nominal devices only.
 for bench in "$@"; do
     for corner in $CORNERS; do
         echo "$bench $corner"
     done
-done | xargs -P 4 -n 2 sh -c 'signoff sim '"$CONFIG"' "$0" --corner "$1" --out '"$OUTDIR"'/"$0"_"$1" >'"$OUTDIR"'/"$0"_"$1".log 2>&1 || echo "$0 $1: signoff sim failed" >&2'
+done | xargs -P 4 -n 2 sh -c 'signoff sim '"$CONFIG"' "$0" --corner "$1" --samples 0 -j 1 --out '"$OUTDIR"'/"$0"_"$1" >'"$OUTDIR"'/"$0"_"$1".log 2>&1 || echo "$0 $1: signoff sim failed" >&2'
 
 # SUMMARY
 for bench in "$@"; do
