@@ -55,43 +55,77 @@ the ladder, then measures the DAC weights with that trim.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (`signoff run signoff/keedac.toml`,
-run folders under `build/signoff/keedac/spec/`). "Schematic" means transistor-level simulation of
-the hand-written netlists with estimated junction and wire loads; nothing is extracted yet, and the
-behavioural model is not built yet. Devices are silent in transient, so the sine record has no
-circuit noise; noise is a separate `.noise` estimate at a static DAC code.
+Each figure names its run in the last column. "CI" is this design's `.ci/run` on a clean clone
+(`signoff run`, run folders under `build/signoff/`), which was run while the records below ran on
+the same machine; the long calibration runs at tt and slow_cold exceeded their time limit there and
+gave no figures. "sim" is a `signoff sim` run of the bench while designing, on this design unless
+the row says otherwise. "Extracted" means that the deck simulates the drawn DAC core as Magic
+extracts it (capacitance only) and the rest of the circuit as hand-written netlists with estimated
+junction and wire loads; "schematic" means a deck without the DAC core. The behavioural model is not
+built yet. Devices are silent in transient, so the transient records have no circuit noise; noise
+is a separate `.noise` estimate at a static DAC code.
 
-| Row | Figure | Limit | Result | Corners | Source | Bench |
+| Row | Figure | Limit | Result | Corners | Source | Run |
 |---|---|---|---|---|---|---|
-| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code | at least 56 dB | 59.2 dB | tt | schematic | `sine` |
-| mean_code | mean-code error, half-scale DC, 128 cycles, against the instance's full scale | at most 2% | 0.001 to 0.37% | all five | schematic | `modulator` |
-| power | supply power at 20 MHz (analog blocks; the logic is RTL) | at most 7.5 mW | 1.89 mW | tt | schematic | `modulator` |
-| ota1_pm | phase margin, integrator 1, both speeds, DM and CM | at least 55 deg | 66.5 deg worst | all five | schematic | `int1_loop` |
-| ota2_pm | phase margin, integrator 2, both speeds, DM and CM | at least 55 deg | 64.6 deg worst | all five | schematic | `int2_loop` |
-| logic_bench | RTL testbench failures | 0 | 0 | | RTL, Icarus | `logic` |
-| logic_reset | unknown outputs after reset | 0 | 0 | | RTL, Icarus | `reset` |
-| cal_swing_int1 | integrator 1 peak swing, calibration mode | at most 0.6 V | 0.57 to 0.68 V, open | all five | schematic | `calmode` |
-| cal_swing_int2 | integrator 2 peak swing, calibration mode | at most 0.8 V | 0.32 to 0.44 V | all five | schematic | `calmode` |
-| cal_estimate_w1 | 2-unit weight estimate, 256-cycle count | within 3 counts | 2.1 to 3.7 counts, open | all five | schematic | `calmode` |
-| cal_estimate_w0 | 1-unit weight estimate, 256-cycle count | within 3 counts | 0.4 to 1.0 counts | all five | schematic | `calmode` |
-| noise_budget | input-referred noise, thermal and flicker, both bands | at most -75 dBFS | -80.2 to -73.7 dBFS, open at slow_hot and slow_hot_hv at 20 MHz | all five | schematic, .noise | `noise` |
-| direct_path_settling | direct-path step settled by the next sample | at least 99% | 100%, tau 1.16 to 1.59 ns | all five | schematic | `summer_step` |
-| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.44 to 0.75 ns | all five | schematic | `comparator` |
-| comparator_offset | comparator offset sigma, 10 samples | at most 3 mV | 6.45 mV, open | tt | schematic | `comparator` |
-| retime_delay | falling clock edge to the DAC switch drives | at most 1 ns | 0.35 to 0.52 ns | all five | schematic | `retime` |
+| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code | at least 56 dB | 59.2 dB in the first cut; no finished run of this design yet | tt | schematic | first cut CI |
+| mean_code | mean-code error, half-scale DC, 128 cycles, 20 MHz, against the instance's full scale | at most 2% | 0.045 to 0.69% | all five | extracted | CI |
+| mean_code_5m | the same at 5 MHz, SPEED low | at most 2% | 0.12 to 0.56% | all five | extracted | sim, before the bank switch change |
+| power | supply power at 20 MHz, analog blocks only (the logic runs as RTL, so its share is not in this figure) | at most 7.5 mW | 1.97 mW | tt | extracted | CI |
+| ota1_pm | phase margin, integrator 1, both speeds, DM and CM | at least 55 deg | 66.4 deg worst | all five | extracted | CI |
+| ota2_pm | phase margin, integrator 2, both speeds, DM and CM | at least 55 deg | 64.5 deg worst | all five | schematic | CI |
+| logic_bench | RTL testbench failures | 0 | 0 | | RTL, Icarus | CI |
+| logic_reset | unknown outputs after reset | 0 | 0 | | RTL, Icarus | CI |
+| tuning_k1 | k1 error at the trim code that the tuning chose, both speeds | at most 5% | 0.17% (fast_cold_lv, SPEED high) to 23.1%, open | all five | extracted | sim and CI |
+| cal_swing_int1 | integrator 1 peak swing, tuning and calibration | at most 0.6 V | 0.56 V at tt (code 6), open | tt | extracted | sim |
+| cal_swing_int2 | integrator 2 peak swing, calibration | at most 0.8 V | 0.30 V at tt | tt | extracted | sim |
+| cal_dynamic_w1 | 2-unit weight in the running calibration loop against its DC weight, % of the MSB | at most 0.1% | 0.025% at tt | tt | extracted | sim |
+| cal_dynamic_w0 | 1-unit weight in the running calibration loop against its DC weight, % of the MSB | at most 0.1% | 0.008% at tt | tt | extracted | sim |
+| noise_budget | input-referred noise, thermal and flicker, both bands | at most -75 dBFS | -76.2 dBFS at slow_hot_hv, 625 kHz band; -75.8 to -82.3 dBFS at all five corners and both bands before the last mirror change | all five | schematic, .noise | sim |
+| direct_path_settling | direct-path step settled by the next sample | at least 99% | 99.999% worst, tau 2.32 to 2.64 ns | all five | schematic | sim |
+| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.55 to 0.84 ns | all five | schematic | sim |
+| comparator_offset | middle comparator's offset sigma, 10 samples | at most 3 mV | 3.60 mV, open | tt | schematic | sim |
+| quantizer_offset | the seven comparators' offset sigma (root-mean-square), 30 samples | at most 3 mV | 3.50 and 3.52 mV, open | slow_cold, slow_hot | schematic | sim |
+| retime_delay | falling clock edge to the DAC switch drives | at most 1 ns | 0.35 to 0.52 ns | all five | schematic | first cut CI |
+| dac_unit_current | unit current of the drawn core against IREF/8 (`signoff/dac.toml`) | at most 2% | 0.04 to 0.70% | all five | extracted | CI, SIGNOFF PASS |
 
-The two planted faults (`tests/faults/`: the OTA's Miller capacitors at a quarter of their value,
-and the low DAC bits of calibration step B swapped) are caught by `ota1_pm` and `logic_bench`.
+The DAC core is clean in Magic's full DRC and in the kit's KLayout deck and matched by netgen LVS
+(`signoff/dac.toml`, SIGNOFF PASS). Its layout is in `doc/design/dac.rst`. Three planted faults
+(`tests/faults/`) are caught: the OTA's Miller capacitors at a quarter of their value by `ota1_pm`,
+the low DAC bits of calibration step B swapped by `logic_bench`, and the 1-unit cell's place given
+to the 2-unit cell in the layout script by LVS.
+
+Two mismatch benches print one draw's figures for the yield run to come: `quantizer_trip` (the
+seven trip points, in CI through `quantizer_offset`) and `integrator_offset` (the OTAs' offsets and
+the modulator's untrimmed input offset). signoff runs a bench only for a row, and no row of the
+specification bears on the integrator offsets, so `integrator_offset` does not run in CI. Outside CI,
+over 30 samples, it gave 3.31 mV sigma of input offset at slow_cold and 3.26 mV at slow_hot; the
+quantizer and integrator benches together with the DAC bench took about 11 s of CPU a draw at
+slow_cold on a lightly loaded machine and up to 16 s on a heavily loaded one
+(`doc/design/mismatch-benches.rst`).
 
 ![Spectrum of the sine record](doc/sine_spectrum.png)
 
-The spectrum above is the `sine` run of that CI at tt (schematic, 1024 points, Hann window), drawn
-by `tools/plot_spectrum.py`.
+The spectrum above is the `sine` run at tt of the first cut (schematic, 1024 points, Hann
+window), drawn by `tools/plot_spectrum.py`; it has not been redrawn from this CI run.
+
+### Records outside CI
+
+`make crossed` ran the block benches (`int1_loop`, `int2_loop`, `summer_step`, `comparator`,
+`retime`, `noise`, `dac_weights`) once on nominal devices at five crossings of the specification's
+ranges that the locked corners leave out: ss, -40 C, 1.62 V with low R and C; ss, -40 C, 1.98 V;
+ff, 85 C, 1.62 V with low and with high R and C; ff, 85 C, 1.98 V. Every row held. The worst
+figures were a phase margin of 64.2 degrees (integrator 1) and 61.4 degrees (integrator 2) at ff,
+85 C, 1.98 V, 99.998% direct-path settling, 0.84 ns comparator delay, 0.52 ns retiming delay,
+-75.9 dBFS of noise at ff, 85 C, 1.62 V with high R and C, and a unit current 1.3% from IREF/8.
+
+`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
+estimate) and `make sine-5m` were started on this design but had not finished when these results
+were written, so they give no figure yet.
 
 The model rows (SNDR after calibration at both speeds and every corner, yield, calibration error,
-stability, agreement with the transistors), the layout of the DAC core, the logic's OpenROAD flow,
-the tuning step, the datasheet and the model and layout faults are not built yet. Every open item,
-with its reason and best figure, is listed in `signoff/pending`, which CI prints.
+stability, agreement with the transistors), the logic's OpenROAD flow, the datasheet and the model
+fault are not built yet. Every open item, with its reason and best figure, is listed in
+`signoff/pending`, which CI prints.
 
 ## Loop delay and coefficients
 
@@ -102,6 +136,11 @@ the summer and the first integrator. At tt the benches give 0.35 ns for the reti
 summer's weights are set for a pulse from 0.56 T to 1.56 T, where the impulse-invariant mapping of
 (1 - z^-1)^2 gives k1 = 2.06, k2 = 1 and k0 = 1.0 (`model/loop.py`). At the measured 0.566 T the
 coefficients would be 2.066 and 0.99, well inside what the loop tolerates.
+
+The comparator of the second offset attempt loads the summer more: its step now settles with a
+2.32 ns time constant at tt (`summer_step`, sim), and the excess delay grows to about 4.2 ns or
+0.084 T. The coefficients were not re-derived for it; at 0.585 T they would be k1 = 2.085 and
+k0 = 1.05 against the 2.06 and 1.0 that are set.
 
 ## Sign-off
 
@@ -119,22 +158,47 @@ make sine     # main job: builds the logic library, runs the sine record at tt, 
 make test     # tests of the project's own measurement scripts, with pytest
 ```
 
-Both install the Python packages they use (numpy, pytest) with pip. `bash .ci/run` builds the
-logic, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the
-open items.
+Both install the Python packages they use (numpy, pytest, gdstk) with pip. `bash .ci/run` builds
+the logic and the DAC core's GDS, runs the tests and then `signoff run` on every configuration in
+`signoff/`, and prints the open items.
 
-Other targets: `make gmid` remakes the gm/ID tables, `make signoff` runs the whole sign-off,
-`make plots` redraws the spectrum from the last `make sine` (it installs matplotlib), and
-`make pending` prints the open items.
+Other targets: `make layout` writes the DAC core's GDS into `build/gds/`, `make layout-png` redraws
+`doc/dac_layout.png`, `make gmid` remakes the gm/ID tables, `make signoff` runs the whole
+sign-off, `make plots` redraws the spectrum from the last `make sine` (it installs matplotlib), and
+`make pending` prints the open items. Three targets run what is too long for CI, each into
+`build/records/`: `make sine-5m` (the sine record at 5 MHz and tt), `make corner-sines` (tuned
+sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise estimate) and
+`make crossed` (block benches at the crossed corners).
 
 ## Run time
 
-The whole-modulator transient has about 3000 equations and 400 transistors. In the CI run the sine
-record (1098 cycles after the operating point) took 33 minutes, 1.8 s a clock cycle, with every
-core busy (one thread per ngspice run). The sine is dispatched first, and the five
-calibration-mode runs (about 980 cycles each) take about as long on other cores. The whole
-`.ci/run` took 41 to 44 minutes on 8 cores (the `spec` check 39 to 43 of them), over the 30-minute aim and
-well within the 120-minute limit. The plan's target of 1.4 s a cycle is not met.
+The whole-modulator transient has about 3000 equations and 400 transistors. In the first cut's CI
+run the sine record (1098 cycles after the operating point) took 33 minutes, 1.8 s a clock cycle, and
+the whole `.ci/run` took 41 to 44 minutes on 8 cores. The long transients now run with device
+bypass, which cut a 274-cycle piece of the sine record by 13% at tt (three variants run side by side
+on one machine). The calibration bench now counts 64 cycles a step after 32 of settling, about a
+third of its former length.
+
+This session's own `.ci/run` ran beside the records below and is no measure of CI time. The table
+gives each bench's CPU minutes per run from single runs while designing, so it is an estimate, and
+the 35-minute target for the whole CI is not verified yet.
+
+| Bench | Runs | CPU minutes a run | CPU minutes |
+|---|---|---|---|
+| sine | 1 | about 29 (1098 cycles, 1.6 s a cycle with bypass) | 29 |
+| calmode | 5 | about 14 (480 cycles with tuning) | 70 |
+| tuning | 10 | 6 to 7 | 65 |
+| modulator_5m | 5 | about 9 | 45 |
+| modulator | 5 | about 6 | 30 |
+| quantizer_trip | 60 (30 samples at two corners) | 0.13 | 8 |
+| int1_loop, int2_loop, noise, summer_step, comparator, retime | 60 | under 1 | 15 |
+| faults (ota1_pm and logic_bench again) | 11 | under 1 | 6 |
+| logic, reset, dac.toml | | under 1 | 2 |
+| total | | | about 270 |
+
+The total is over the aim of 240 CPU minutes; the tuning bench, which simulates a spare copy of
+integrator 1 through its first run, is the first place to cut (split into two decks it would take
+3 to 4 minutes a run).
 
 ## Layout of the repository
 
@@ -143,8 +207,9 @@ well within the 120-minute limit. The plan's target of 1.4 s a cycle is not met.
 | `cells/` | one SPICE subcircuit a block; `keedac_modulator.spice` is the top |
 | `benches/` | ngspice testbenches and their post scripts |
 | `rtl/` | SystemVerilog logic and the d_cosim wrapper |
+| `layout/` | gdstk script of the drawn DAC core |
 | `model/` | Python loop model (coefficients so far) |
 | `tables/gmid/` | generated gm/ID tables |
 | `tests/` | pytest tests of the measurement scripts; RTL testbenches in `tests/rtl/` |
-| `signoff/` | sign-off configuration, locked limits, open items |
+| `signoff/` | sign-off configurations (`keedac.toml`, `dac.toml`), locked limits, open items; `records/` holds the configuration of the runs outside CI |
 | `doc/` | design review table (`design_review.rst`), block descriptions (`design/`) and notes on design failures (`notes/`) |
