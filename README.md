@@ -118,9 +118,12 @@ figures were a phase margin of 64.2 degrees (integrator 1) and 61.4 degrees (int
 85 C, 1.98 V, 99.998% direct-path settling, 0.84 ns comparator delay, 0.52 ns retiming delay,
 -75.9 dBFS of noise at ff, 85 C, 1.62 V with high R and C, and a unit current 1.3% from IREF/8.
 
+`make sine-5m` (the -6 dBFS sine at 5 MHz and tt, trim at its reset code 3, 1024 cycles, raw code,
+extracted core) gave 46.3 dB SNDR, 9.7 dB short of the 56 dB that the specification asks of the
+model at 5 MHz. Its cause is not analysed yet.
 `make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
-estimate) and `make sine-5m` were started on this design but had not finished when these results
-were written, so they give no figure yet.
+estimate) was started on this design but had not finished when these results were written, so it
+gives no figure yet.
 
 The model rows (SNDR after calibration at both speeds and every corner, yield, calibration error,
 stability, agreement with the transistors), the logic's OpenROAD flow, the datasheet and the model
