@@ -55,7 +55,7 @@ let busy_cycles = (busy_fall - busy_rise) / 50n
 meas tran trim2 find v(xdut.trim2) at=$&busy_fall
 meas tran trim1 find v(xdut.trim1) at=$&busy_fall
 meas tran trim0 find v(xdut.trim0) at=$&busy_fall
-let trim_code = 4 * (trim2 > 0.9) + 2 * (trim1 > 0.9) + (trim0 > 0.9)
+let trim_code = 4 * (trim2 gt 0.9) + 2 * (trim1 gt 0.9) + (trim0 gt 0.9)
 print dc_w1 dc_w0 int1_peak_v int2_peak_v busy_cycles trim_code
 
 * RECORD FOR THE CHARGE BALANCE

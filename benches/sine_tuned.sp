@@ -27,7 +27,7 @@ let cal_margin_us = (30u - busy_fall) * 1e6
 meas tran trim2 find v(xdut.trim2) at=29u
 meas tran trim1 find v(xdut.trim1) at=29u
 meas tran trim0 find v(xdut.trim0) at=29u
-let trim_code = 4 * (trim2 > 0.9) + 2 * (trim1 > 0.9) + (trim0 > 0.9)
+let trim_code = 4 * (trim2 gt 0.9) + 2 * (trim1 gt 0.9) + (trim0 gt 0.9)
 print cal_margin_us trim_code
 wrdata codes.txt v(code2) v(code1) v(code0)
 .endc
