@@ -122,8 +122,11 @@ figures were a phase margin of 64.2 degrees (integrator 1) and 61.4 degrees (int
 extracted core) gave 46.3 dB SNDR, 9.7 dB short of the 56 dB that the specification asks of the
 model at 5 MHz. Its cause is not analysed yet.
 `make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
-estimate) was started on this design but had not finished when these results were written, so it
-gives no figure yet.
+estimate) ran on this design, but the sine decks stopped after their transients on a control line
+that ngspice read as an output redirect (`doc/notes/control-greater-than-redirect.rst`), so they
+gave no SNDR; the deck is mended and the target must be run again. Its noise runs on the extracted
+core gave -76.2 dBFS at slow_hot and slow_hot_hv and -79.2 dBFS at fast_cold_lv in the 625 kHz
+band.
 
 The model rows (SNDR after calibration at both speeds and every corner, yield, calibration error,
 stability, agreement with the transistors), the logic's OpenROAD flow, the datasheet and the model
