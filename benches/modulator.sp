@@ -27,8 +27,6 @@ vrion rion 0 {vdd/2}
 
 .control
 set num_threads=1
-* Device bypass cut the sine record's time by 13% at tt.
-option bypass=1
 save v(code2) v(code1) v(code0) v(sigp) v(sign) v(inp) v(inn) v(xdut.vgp) v(xdut.vgn) i(vvdd) i(vriop) i(vrion)
 tran 1n 10.11u 0 2n
 meas tran vinp avg v(inp) from=3.71u to=10.11u

@@ -25,8 +25,6 @@ vrion rion 0 {vdd/2}
 
 .control
 set num_threads=1
-* Device bypass cut the sine record's time by 13% at tt.
-option bypass=1
 save v(code2) v(code1) v(code0) v(sigp) v(sign) v(inp) v(inn) v(xdut.vgp) v(xdut.vgn) i(vriop) i(vrion)
 * The maximum step scales with the clock period: 8 ns here against 2 ns at 20 MHz.
 tran 4n 40.41u 0 8n

@@ -18,8 +18,6 @@ rcal cal_start 0 1k
 
 .control
 set num_threads=1
-* Device bypass cut the sine record's time by 13% at tt.
-option bypass=1
 save v(code2) v(code1) v(code0)
 tran 1n 55u 0 2n
 wrdata codes.txt v(code2) v(code1) v(code0)

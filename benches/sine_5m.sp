@@ -17,7 +17,6 @@ rcal cal_start 0 1k
 
 .control
 set num_threads=1
-option bypass=1
 save v(code2) v(code1) v(code0)
 * The maximum step scales with the clock period: 8 ns here against 2 ns at 20 MHz.
 tran 4n 219.61u 0 8n

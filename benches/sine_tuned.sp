@@ -19,7 +19,6 @@ rstart startsrc cal_start 1k
 
 .control
 set num_threads=1
-option bypass=1
 save v(code2) v(code1) v(code0) v(cal_busy) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 tran 1n 81.31u 0 2n
 meas tran busy_fall when v(cal_busy)=0.9 fall=1

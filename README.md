@@ -180,9 +180,8 @@ sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise
 
 The whole-modulator transient has about 3000 equations and 400 transistors. In the first cut's CI
 run the sine record (1098 cycles after the operating point) took 33 minutes, 1.8 s a clock cycle, and
-the whole `.ci/run` took 41 to 44 minutes on 8 cores. The long transients now run with device
-bypass, which cut a 274-cycle piece of the sine record by 13% at tt (three variants run side by side
-on one machine). The calibration bench now counts 64 cycles a step after 32 of settling, about a
+the whole `.ci/run` took 41 to 44 minutes on 8 cores. Device bypass made the long transients 13% faster but
+cost the sine record 16 dB, so it is not used (doc/notes/device-bypass-sine.rst). The calibration bench now counts 64 cycles a step after 32 of settling, about a
 third of its former length.
 
 This session's own `.ci/run` ran beside the records below and is no measure of CI time. The table
@@ -191,7 +190,7 @@ the 35-minute target for the whole CI is not verified yet.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| sine | 1 | about 29 (1098 cycles, 1.6 s a cycle with bypass) | 29 |
+| sine | 1 | about 33 (1098 cycles, 1.8 s a cycle) | 33 |
 | calmode | 5 | about 14 (480 cycles with tuning) | 70 |
 | tuning | 10 | 6 to 7 | 65 |
 | modulator_5m | 5 | about 9 | 45 |
