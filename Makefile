@@ -12,7 +12,7 @@ build/cosim/keedac_cosim.so build/cosim/keedac_cosim_short.so build/cosim/keedac
 	bash tools/build_cosim.sh build/cosim
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest gdstk
 
 gmid:
 	$(PYTHON) tools/gmid_sweep.py --out tables/gmid

@@ -1,0 +1,154 @@
+import argparse
+import copy
+import math
+import sys
+
+import numpy as np
+
+from . import performance
+from .calibration import TRIM_RESET, WEIGHT2
+from .loop import LEVELS, Loop
+from .noise import idle_input
+from .parameters import ParameterError, ideal_parameters, load, validate
+
+NOMINAL_FULL_SCALE_V = 0.70        # the transistor benches drive fractions of this voltage
+WEIGHT_SHIFTS = ((0.0, 0.0), (0.03, -0.02), (-0.02, 0.03))   # lower cells, relative to their own weight
+
+# TRANSISTOR-BENCH RECORDS
+# The modulator and sine decks release reset at edge 8 and start their records at edge 74.
+DC_SETTLE = 66
+RAW_POINTS = 1024
+RAW_SIGNAL_BIN = 7
+RAW_SETTLE = 74
+
+
+def show(name, value, note=""):
+    if value is None or not math.isfinite(value):
+        raise RuntimeError(f"{name} could not be worked out (got {value})")
+    text = f"{value}" if isinstance(value, int) else f"{value:.4f}"
+    print(f"{name} = {text}{' ' + note if note else ''}", flush=True)
+
+
+def shifted(params, shift):
+    """Parameters with the two lower cells' DC weights scaled by 1 + shift."""
+    weights = list(params["weights"])
+    weights[1] *= 1 + shift[0]
+    weights[2] *= 1 + shift[1]
+    changed = copy.deepcopy(params)
+    changed["weights"] = weights
+    return validate(changed)
+
+
+def calibration_error_pct(params, calibration):
+    """Largest |estimated - injected| lower weight, in % of the MSB, against the DC weights."""
+    msb, w1, w0 = params["weights"]
+    errors = (calibration.w1 / WEIGHT2 - w1 / msb, calibration.w0 / WEIGHT2 - w0 / msb)
+    return 100 * max(abs(error) for error in errors)
+
+
+def without_errors(params):
+    """The same loop with ideal DAC weights, ideal thresholds and no input offset."""
+    ideal = ideal_parameters()
+    clean = copy.deepcopy(params)
+    for field in ("trip_points", "weights", "dynamic_pct", "input_offset_v"):
+        clean[field] = ideal[field]
+    return validate(clean)
+
+
+def full_report(params, points, seed):
+    print("note: every figure but the breakdown's noiseless lines includes input-referred noise from .noise, an estimate", flush=True)
+    calibrations = {speed: performance.calibrated(params, speed, seed) for speed in (1, 0)}
+    fast, slow = calibrations[1], calibrations[0]
+    show("trim_code_20m", fast.trim)
+    show("trim_code_5m", slow.trim)
+    show("w1_est", fast.w1 / WEIGHT2)
+    show("w0_est", fast.w0 / WEIGHT2)
+
+    record = dict(points=points, seed=seed)
+    for speed, name in ((1, "sndr_20m_db"), (0, "sndr_5m_db")):
+        calibration = calibrations[speed]
+        show(name, performance.sndr(params, speed, calibration.trim, calibration.w1, calibration.w0, **record))
+
+    worst = 0.0
+    for shift in WEIGHT_SHIFTS:
+        injected = shifted(params, shift)
+        for speed in (1, 0):
+            calibration = calibrations[speed] if shift == (0.0, 0.0) else performance.calibrated(injected, speed, seed)
+            if calibration.weights is None:
+                raise RuntimeError(f"tuning timed out at speed {speed} with lower weights shifted by {shift}")
+            worst = max(worst, calibration_error_pct(injected, calibration))
+    show("cal_error_pct", worst)
+
+    for speed in (1, 0):
+        calibration = calibrations[speed]
+        stable = performance.msa(params, speed, calibration.trim, calibration.w1, calibration.w0, **record)
+        show("msa_dbfs", stable)
+    loud = performance.sndr(params, 1, fast.trim, fast.w1, fast.w0, amplitude_dbfs=-4.0, **record)
+    show("sndr_m4dbfs_db", loud)
+
+    # BREAKDOWN
+    # Each line adds one error to the clean loop, at 20 MHz, -6 dBFS and the tuned code.
+    clean = without_errors(params)
+    quiet = dict(record, noise=False)
+    trips = without_errors(params)
+    trips["trip_points"] = list(params["trip_points"])
+    weighted = without_errors(params)
+    weighted["weights"] = list(params["weights"])
+    weighted["dynamic_pct"] = list(params["dynamic_pct"])
+    show("breakdown_sqnr_db", performance.sndr(clean, 1, fast.trim, **quiet))
+    show("breakdown_noise_db", performance.sndr(clean, 1, fast.trim, **record))
+    show("breakdown_trip_points_db", performance.sndr(trips, 1, fast.trim, **quiet))
+    show("breakdown_uncorrected_db", performance.sndr(weighted, 1, fast.trim, corrected=False, **quiet))
+    show("breakdown_calibrated_db", performance.sndr(weighted, 1, fast.trim, fast.w1, fast.w0, **quiet))
+
+
+def dc_report(params, fraction, speed, count):
+    """Mean raw code at reset trim for a DC input of fraction x 0.70 V, as the modulator bench runs."""
+    volts = fraction * NOMINAL_FULL_SCALE_V
+    inputs = idle_input(params, speed, DC_SETTLE + count) + volts * LEVELS / params["full_scale_v"]
+    codes, _ = Loop(params, speed, TRIM_RESET).run(inputs)
+    show("mean_code", float(np.mean(2 * codes[DC_SETTLE:] - LEVELS)))
+
+
+def raw_record_report(params, speed):
+    """SNDR of the raw code of the transistor sine bench's record: 0.35 V peak, reset trim, no noise."""
+    amplitude_dbfs = 20 * math.log10(NOMINAL_FULL_SCALE_V / 2 / params["full_scale_v"])
+    record = performance.sine_record(params, speed, TRIM_RESET, amplitude_dbfs=amplitude_dbfs,
+                                     points=RAW_POINTS, noise=False, settle=RAW_SETTLE,
+                                     signal=RAW_SIGNAL_BIN)
+    show("sndr_raw_db", record.sndr_db(corrected=False))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.report",
+                                     description="Behavioural model figures of one parameter file.")
+    parser.add_argument("params", help="parameter file (JSON)")
+    parser.add_argument("--points", type=int, default=performance.POINTS, help="sine record length")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the noise")
+    parser.add_argument("--dc", type=float, help="mean code for a DC input of this fraction of 0.70 V")
+    parser.add_argument("--speed", type=int, choices=(0, 1), default=1, help="for --dc and --raw-record")
+    parser.add_argument("--count", type=int, default=128, help="cycles averaged for --dc")
+    parser.add_argument("--raw-record", action="store_true", help="SNDR of the transistor sine bench's record")
+    options = parser.parse_args(arguments)
+    if options.points < 8192 or options.count < 1:
+        parser.error("--points must be at least 8192 and --count at least 1")
+
+    try:
+        params = load(options.params)
+        if options.dc is not None:
+            dc_report(params, options.dc, options.speed, options.count)
+        elif options.raw_record:
+            raw_record_report(params, options.speed)
+        else:
+            full_report(params, options.points, options.seed)
+    except ParameterError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    except (RuntimeError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
