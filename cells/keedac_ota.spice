@@ -9,16 +9,16 @@ xmbias IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xmtail tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ six units: 57 uA, three times IBIAS
 xmsinkp OUTP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 $ eighteen units: 185 uA, drives 14k of summer load at 0.4 V swing
 xmsinkn OUTN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18
-xmpbsink vpb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb vpb vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmpbsink vpb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one IBIAS unit, so the fixed loads follow the tails at every corner
+xmpb vpb vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.7 l=1 ad=2.233 as=2.233 pd=15.98 ps=15.98 m=2 $ 7.7 um against the loads' 7 um centres the output common mode on VCM
 
 * INPUT STAGE
 xm1p xp INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ lvt, gm/ID 22 at 28 uA: weak inversion for gm, tail above 0.2 V at slow_cold
 xm1n xn INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xmloadap xp vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ gm/ID 11 at 14 uA, L=1 for gain, fixed half of the load
-xmloadan xn vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xmloadbp xp vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 8.6 at 14 uA, the half that the common-mode loop steers
-xmloadbn xn vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmloadap xp vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=3 $ gm/ID 11 at 14 uA, L=1 for gain, fixed half of the load
+xmloadan xn vpb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=3
+xmloadbp xp vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ gm/ID 8.6 at 14 uA, the half that the common-mode loop steers
+xmloadbn xn vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * OUTPUT STAGE
 xm5p OUTP xp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ lvt, gm/ID 8.4 at 186 uA
@@ -71,8 +71,8 @@ cccmnbottom CMS VSS 2f
 xmcmp vcmfb CMG cmtail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, gm/ID 16 at 10 uA, compares the sensed common mode with VCM
 xmcmn cmref VCM cmtail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcmtail cmtail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmcmfb vcmfb vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcmref cmref cmref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmfb vcmfb vcmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ units equal to the steered loads, so the 3:2 ratio holds at both speeds
+xmcmref cmref cmref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 
 * WIRING
 cwxp xp VSS 5f

@@ -21,6 +21,11 @@ Circuit
 - Common-mode sense is two 100 kOhm res_high_po strings (eight segments each) from the outputs, each
   bypassed by 100 fF. An lvt pair compares the sense node with VCM and drives the controlled loads
   through a PMOS diode. VCM only sees a gate.
+- The controlled loads, the common-mode amplifier's diodes and the fixed loads' reference are built
+  of equal units (2/0.5 um and 7/1 um pfets, 4/0.5 um nfets), so their ratios hold at both speeds.
+  With unequal widths the output common mode sat 16 to 37 mV above VCM, and 12 mV more at SPEED
+  low (doc/notes/ota-output-common-mode.rst). The fixed loads' diode is 7.7 um wide against the
+  loads' 7 um, which centres the remaining spread on VCM.
 
 The sense node (CMS) and the common-mode amplifier's gate (CMG) are separate ports, joined by the
 integrator's parent. The loop-gain testbenches open the common-mode loop between them, so no probe
