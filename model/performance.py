@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,7 +16,7 @@ AMPLITUDE_DBFS = -6.0
 # STABILITY CRITERION
 MSA_START_DBFS = -12.0
 MSA_STEP_DB = 0.5
-MSA_RISE_DB = 2.0                  # SNDR must beat the point this far below
+MSA_DROP_DB = 3.0                  # SNDR collapse below the best level so far
 OVERLOAD_RUN = 4                   # longest run of overloaded samples allowed
 STATE_LIMIT = 40.0                 # peak integrator output at the summer, loop units
 
@@ -125,11 +126,13 @@ def msa(params, speed, trim, w1=WEIGHT1_NOMINAL, w0=WEIGHT0_NOMINAL, points=POIN
     Sine records of the corrected word are run from -12 dBFS up in 0.5 dB steps. An amplitude
     passes when, over its record (points long, after 512 settling cycles), the summer never stays
     more than one unit beyond the outer thresholds for more than 4 consecutive samples, neither
-    integrator's output exceeds 40 loop units at the summer, and the SNDR is above that of the
-    amplitude 2 dB lower (from -10 dBFS on). The result is the highest amplitude below the first
-    one that fails, at most 0 dBFS, or -12.5 dBFS when -12 dBFS already fails.
+    integrator's output exceeds 40 loop units at the summer, and the SNDR has not collapsed, that
+    is fallen more than 3 dB below the best SNDR of the amplitudes below it. The record-to-record
+    scatter of the SNDR with noise is about 1 dB, so a smaller dip does not end the search. The
+    result is the highest amplitude below the first one that fails, at most 0 dBFS, or -12.5 dBFS
+    when -12 dBFS already fails.
     """
-    history = {}
+    best = -math.inf
     passed = MSA_START_DBFS - MSA_STEP_DB
     steps = int(round(-MSA_START_DBFS / MSA_STEP_DB))
     for index in range(steps + 1):
@@ -138,9 +141,9 @@ def msa(params, speed, trim, w1=WEIGHT1_NOMINAL, w0=WEIGHT0_NOMINAL, points=POIN
                              seed=seed, noise=noise)
         if not stable(record, params["trip_points"]):
             break
-        history[index] = record.sndr_db()
-        lower = index - int(round(MSA_RISE_DB / MSA_STEP_DB))
-        if lower in history and history[index] <= history[lower]:
+        sndr = record.sndr_db()
+        if sndr < best - MSA_DROP_DB:
             break
+        best = max(best, sndr)
         passed = amplitude
     return passed

@@ -213,10 +213,19 @@ class FakeRecord:
 
 
 @pytest.mark.parametrize("peak, expected", [(-5.0, -5.0), (-3.5, -3.5)])
-def test_stable_amplitude_ends_where_the_sndr_stops_rising(monkeypatch, peak, expected):
+def test_stable_amplitude_ends_where_the_sndr_collapses(monkeypatch, peak, expected):
     def record(params, speed, trim, w1, w0, amplitude_dbfs, **options):
         rise = 66 + amplitude_dbfs
         return FakeRecord(rise if amplitude_dbfs <= peak else rise - 6 * (amplitude_dbfs - peak) / 0.5, 0)
+
+    monkeypatch.setattr(performance, "sine_record", record)
+    assert performance.msa(ideal_parameters(), 1, 3) == expected
+
+
+@pytest.mark.parametrize("dip, expected", [(2.5, 0.0), (3.5, -5.5)])
+def test_stable_amplitude_rides_over_a_small_dip(monkeypatch, dip, expected):
+    def record(params, speed, trim, w1, w0, amplitude_dbfs, **options):
+        return FakeRecord(66 + amplitude_dbfs - (dip + 1.0 if amplitude_dbfs == -5.0 else 0.0), 0)
 
     monkeypatch.setattr(performance, "sine_record", record)
     assert performance.msa(ideal_parameters(), 1, 3) == expected
