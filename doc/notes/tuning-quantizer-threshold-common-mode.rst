@@ -17,7 +17,7 @@ with the present comparator (a differential ramp through 6 kOhm, run outside the
 thresholds were within 0.005 units of -6 to +6 with the input common mode at VDD/2, and at -4.85,
 -3.11, -1.51, +1.51, +3.11 and +4.85 units with it 15 mV higher, 19 to 24% short.
 
-The fix belongs to the quantizer or to the common mode of the summer, and neither is changed here.
+The fix belongs to the quantizer or to the common mode of the summer.
 The loop sees the same short thresholds in normal operation, as a quantizer gain well above one.
 Until then ``tuning_k1`` stays open: the tuning trims k1 against the thresholds the comparators
 really have, and the row measures it against the ladder's taps.
@@ -30,3 +30,32 @@ sigma, because at two and three LSB both pairs balance near the end of their ran
 mismatch of the tails or pairs moves the threshold most. It was not kept. A preamplifier with a
 wider linear range (degenerated pairs) or a summer whose common mode follows the ladder's VCM is
 the next step.
+
+Second attempt: the OTA's output common mode
+--------------------------------------------
+
+The OTA's mirrors were redrawn in equal units (doc/notes/ota-output-common-mode.rst), which took
+the summer's common mode during tuning from 8 to 17 mV above VCM to within -6.4 to +2.5 mV of it.
+The tuning bench (signoff sim, all five corners and both speeds, extracted DAC core) then gave:
+
+===============  =====  ====  =====  =========  ===============
+corner           speed  code  k1     error (%)  summer CM (mV)
+===============  =====  ====  =====  =========  ===============
+tt               1      3     2.029  1.5        -1.8
+tt               0      3     2.003  2.8        -3.8
+slow_cold        1      3     1.961  4.8        +0.6
+slow_cold        0      2     2.078  0.9        -2.1
+slow_hot         1      4     1.878  8.8        +2.5
+slow_hot         0      3     1.973  4.2        0.0
+slow_hot_hv      1      0     2.006  2.6        +0.5
+slow_hot_hv      0      0     1.984  3.7        -1.5
+fast_cold_lv     1      6     2.154  4.6        -4.5
+fast_cold_lv     0      5     2.228  8.1        -6.4
+===============  =====  ====  =====  =========  ===============
+
+The row holds at eight of the ten points, and the worst error fell from 23.1 to 8.8%. At slow_hot
+(SPEED high) and fast_cold_lv (SPEED low) the code is one step off, in the direction that the sign
+of the remaining common-mode difference predicts. The comparators still move their thresholds by
+about 2.5% a millivolt, so the next step is to hold the summer's common mode on the ladder's VCM by
+a slow servo that senses the midpoint of the summer's shunt and sets the OTAs' common-mode
+reference, or a comparator whose pairs do not share a tail.
