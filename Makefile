@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed test signoff pending plots layout layout-png clean
+.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box test signoff pending plots layout layout-png clean
 
 all: cosim
 
@@ -31,6 +31,12 @@ corner-sines: deps cosim layout
 
 crossed: deps cosim layout
 	bash tools/crossed.sh build/records/crossed $(CROSSED_BENCHES)
+
+# Model over the R, C, VDD and temperature box, outside CI: the model bench at the five corners,
+# then the sweep, about 16 CPU minutes on two cores
+model-box: deps layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,slow_hot,slow_hot_hv,fast_cold_lv -j 2 --out build/model_box/corners
+	$(PYTHON) tools/model_box.py --anchors build/model_box/corners/spec/model --out build/model_box/sweep --doc doc/model_box.rst --jobs 2
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests

@@ -6,13 +6,21 @@ import sys
 import numpy as np
 
 from . import performance
-from .calibration import TRIM_RESET, WEIGHT2
+from .calibration import TRIM_RESET, WEIGHT0_NOMINAL, WEIGHT1_NOMINAL, WEIGHT2, correct
 from .loop import LEVELS, Loop
 from .noise import idle_input
 from .parameters import ParameterError, ideal_parameters, load, validate
+from .spectrum import band_bins, signal_bin, sndr_db
 
 NOMINAL_FULL_SCALE_V = 0.70        # the transistor benches drive fractions of this voltage
 WEIGHT_SHIFTS = ((0.0, 0.0), (0.03, -0.02), (-0.02, 0.03))   # lower cells, relative to their own weight
+
+# BREAKDOWN
+# A noiseless record's SNDR moves by 1 to 2 dB when the input moves by 0.001 dB or a weight by
+# 1e-5 of the MSB, because the loop's idle pattern changes. Each line is therefore the mean
+# noise-to-signal ratio over start phases of the sine, with phase 0 the record of sndr_20m_db.
+BREAKDOWN_PHASES = 16
+ERROR_FIELDS = ("trip_points", "weights", "dynamic_pct", "input_offset_v")
 
 # TRANSISTOR-BENCH RECORDS
 # The modulator and sine decks release reset at edge 8 and start their records at edge 74.
@@ -50,9 +58,73 @@ def without_errors(params):
     """The same loop with ideal DAC weights, ideal thresholds and no input offset."""
     ideal = ideal_parameters()
     clean = copy.deepcopy(params)
-    for field in ("trip_points", "weights", "dynamic_pct", "input_offset_v"):
+    for field in ERROR_FIELDS:
         clean[field] = ideal[field]
     return validate(clean)
+
+
+def with_errors(params, *fields):
+    """The clean loop of without_errors with the named error fields of params put back."""
+    unknown = set(fields) - set(ERROR_FIELDS)
+    if unknown:
+        raise ValueError(f"not an error field: {', '.join(sorted(unknown))}")
+    loop = without_errors(params)
+    for field in fields:
+        loop[field] = copy.deepcopy(params[field])
+    return validate(loop)
+
+
+def phase_sndr(params, speed, trim, w1, w0, phase, corrected=True, noise=False, seed=1,
+               points=performance.POINTS):
+    """SNDR of one sine record as performance.sine_record makes it, with the sine started at a phase.
+
+    At phase 0 it is the record of performance.sndr with the same arguments.
+    """
+    settle = performance.SETTLE_CYCLES
+    signal = signal_bin(points)
+    cycles = np.arange(settle + points)
+    amplitude = LEVELS * 10 ** (performance.AMPLITUDE_DBFS / 20)
+    inputs = amplitude * np.sin(2 * np.pi * signal * (cycles - settle) / points + phase)
+    rng = performance.rng_for(seed, speed, performance.RECORD_STREAM) if noise else None
+    inputs += idle_input(params, speed, len(cycles), rng)
+    codes, _ = Loop(params, speed, trim).run(inputs)
+    codes = codes[settle:]
+    samples = correct(codes, w1, w0) if corrected else 2 * codes - LEVELS
+    return sndr_db(samples, signal, band_bins(points))
+
+
+def ensemble_sndr(params, speed, trim, w1, w0, phases=BREAKDOWN_PHASES, corrected=True, noise=False,
+                  seed=1, points=performance.POINTS):
+    """SNDR from the mean noise-to-signal ratio of records at phases 2 pi k / phases.
+
+    Record k with noise draws the noise of seed + k, so record 0 has the noise of sndr_20m_db.
+    """
+    ratios = [10 ** (-phase_sndr(params, speed, trim, w1, w0, 2 * np.pi * index / phases, corrected,
+                                 noise, seed + index, points) / 10)
+              for index in range(phases)]
+    return -10 * math.log10(np.mean(ratios))
+
+
+def breakdown(params, trim, w1, w0, phases=BREAKDOWN_PHASES, seed=1, points=performance.POINTS):
+    """SNDR at 20 MHz and -6 dBFS with one error at a time added to the clean loop, then with all of them.
+
+    Every line runs at the tuned code. The weight lines use the calibration's registers w1 and w0,
+    the clean lines the nominal ones. The last line is sndr_20m_db's loop and registers without noise.
+    """
+    record = dict(phases=phases, seed=seed, points=points)
+    nominal = (WEIGHT1_NOMINAL, WEIGHT0_NOMINAL)
+    clean = without_errors(params)
+    weighted = with_errors(params, "weights", "dynamic_pct")
+    return {
+        "breakdown_sqnr_db": ensemble_sndr(clean, 1, trim, *nominal, **record),
+        "breakdown_noise_db": ensemble_sndr(clean, 1, trim, *nominal, noise=True, **record),
+        "breakdown_trip_points_db": ensemble_sndr(with_errors(params, "trip_points"), 1, trim, *nominal, **record),
+        "breakdown_input_offset_db": ensemble_sndr(with_errors(params, "input_offset_v"), 1, trim, *nominal,
+                                                   **record),
+        "breakdown_uncorrected_db": ensemble_sndr(weighted, 1, trim, *nominal, corrected=False, **record),
+        "breakdown_calibrated_db": ensemble_sndr(weighted, 1, trim, w1, w0, **record),
+        "breakdown_all_db": ensemble_sndr(params, 1, trim, w1, w0, **record),
+    }
 
 
 def full_report(params, points, seed):
@@ -86,20 +158,10 @@ def full_report(params, points, seed):
     loud = performance.sndr(params, 1, fast.trim, fast.w1, fast.w0, amplitude_dbfs=-4.0, **record)
     show("sndr_m4dbfs_db", loud)
 
-    # BREAKDOWN
-    # Each line adds one error to the clean loop, at 20 MHz, -6 dBFS and the tuned code.
-    clean = without_errors(params)
-    quiet = dict(record, noise=False)
-    trips = without_errors(params)
-    trips["trip_points"] = list(params["trip_points"])
-    weighted = without_errors(params)
-    weighted["weights"] = list(params["weights"])
-    weighted["dynamic_pct"] = list(params["dynamic_pct"])
-    show("breakdown_sqnr_db", performance.sndr(clean, 1, fast.trim, **quiet))
-    show("breakdown_noise_db", performance.sndr(clean, 1, fast.trim, **record))
-    show("breakdown_trip_points_db", performance.sndr(trips, 1, fast.trim, **quiet))
-    show("breakdown_uncorrected_db", performance.sndr(weighted, 1, fast.trim, corrected=False, **quiet))
-    show("breakdown_calibrated_db", performance.sndr(weighted, 1, fast.trim, fast.w1, fast.w0, **quiet))
+    print(f"note: each breakdown line is the mean noise-to-signal ratio of {BREAKDOWN_PHASES} start phases "
+          "of the sine, with phase 0 the record of sndr_20m_db", flush=True)
+    for name, value in breakdown(params, fast.trim, fast.w1, fast.w0, seed=seed, points=points).items():
+        show(name, value)
 
 
 def dc_report(params, fraction, speed, count):

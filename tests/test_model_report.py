@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import report  # noqa: E402
+from model import performance, report  # noqa: E402
 from model.noise import input_noise, noise_sequence, psd_at  # noqa: E402
 from model.parameters import ideal_parameters  # noqa: E402
 from model.spectrum import is_prime, signal_bin, sndr_db  # noqa: E402
@@ -16,7 +16,8 @@ from model.spectrum import is_prime, signal_bin, sndr_db  # noqa: E402
 NOMINAL = Path(__file__).resolve().parents[1] / "model" / "nominal.json"
 FIGURES = ["trim_code_20m", "trim_code_5m", "w1_est", "w0_est", "sndr_20m_db", "sndr_5m_db", "cal_error_pct",
            "msa_dbfs", "msa_dbfs", "sndr_m4dbfs_db", "breakdown_sqnr_db", "breakdown_noise_db",
-           "breakdown_trip_points_db", "breakdown_uncorrected_db", "breakdown_calibrated_db"]
+           "breakdown_trip_points_db", "breakdown_input_offset_db", "breakdown_uncorrected_db",
+           "breakdown_calibrated_db", "breakdown_all_db"]
 
 
 def figures(text):
@@ -143,3 +144,77 @@ def test_full_report_of_the_nominal_set(capsys):
     assert values["cal_error_pct"] < 0.1
     assert values["msa_dbfs"] >= -3
     assert all(rest == "" for _, _, rest in found)
+
+
+# BREAKDOWN
+def loop_with_errors():
+    params = ideal_parameters()
+    params["trip_points"] = [-5.4, -3.6, -1.7, 0.05, 1.8, 3.5, 5.3]
+    params["weights"] = [4.0, 2.04, 0.99]
+    params["dynamic_pct"] = [0.02, -0.01]
+    params["input_offset_v"] = 0.004
+    params["speeds"]["1"]["noise_psd"] = [[1e3, 1e-15], [1e7, 1e-15]]
+    return params
+
+
+def test_breakdown_phase_zero_is_the_sndr_record():
+    params = loop_with_errors()
+    lines = report.breakdown(params, 4, 8360, 4050, phases=1)
+    assert lines["breakdown_all_db"] == performance.sndr(params, 1, 4, 8360, 4050, noise=False)
+    noisy = report.phase_sndr(params, 1, 4, 8360, 4050, 0.0, noise=True, seed=3)
+    assert noisy == performance.sndr(params, 1, 4, 8360, 4050, seed=3)
+
+
+def test_each_breakdown_line_adds_only_its_own_error():
+    params = ideal_parameters()
+    params["trip_points"] = [-5.4, -3.6, -1.7, 0.05, 1.8, 3.5, 5.3]
+    lines = report.breakdown(params, 3, 8192, 4096, phases=2)
+    clean = lines["breakdown_sqnr_db"]
+    assert lines["breakdown_trip_points_db"] != clean
+    assert lines["breakdown_all_db"] == lines["breakdown_trip_points_db"]
+    for name in ("breakdown_noise_db", "breakdown_input_offset_db", "breakdown_uncorrected_db",
+                 "breakdown_calibrated_db"):
+        assert lines[name] == clean
+
+
+def test_weight_error_costs_only_without_correction():
+    params = ideal_parameters()
+    params["weights"] = [4.0, 2.04, 1.0]
+    right = report.breakdown(params, 3, 8356, 4096, phases=4)
+    assert right["breakdown_uncorrected_db"] < right["breakdown_sqnr_db"] - 10
+    assert right["breakdown_calibrated_db"] == pytest.approx(right["breakdown_sqnr_db"], abs=1.0)
+    assert right["breakdown_all_db"] == right["breakdown_calibrated_db"]
+    wrong_sign = report.breakdown(params, 3, 8028, 4096, phases=4)
+    assert wrong_sign["breakdown_calibrated_db"] < right["breakdown_uncorrected_db"]
+
+
+def test_white_input_noise_line_matches_its_power():
+    params = ideal_parameters()
+    signal_power = (7 * 10 ** (-6 / 20)) ** 2 / 2
+    density = signal_power * 1e-4 / (100 * 625e3)          # 40 dB below the sine over the band
+    params["speeds"]["1"]["noise_psd"] = [[1e3, density], [1e7, density]]
+    measured = report.ensemble_sndr(params, 1, 3, 8192, 4096, phases=8, noise=True)
+    expected = -10 * math.log10(1e-4 * 251 / 256 + 1e-6)
+    assert measured == pytest.approx(expected, abs=0.4)
+    params["speeds"]["1"]["noise_psd"] = [[1e3, 2 * density], [1e7, 2 * density]]
+    doubled = report.ensemble_sndr(params, 1, 3, 8192, 4096, phases=8, noise=True)
+    assert measured - doubled == pytest.approx(3.0, abs=0.4)
+
+
+def test_breakdown_refuses_an_unknown_error_field():
+    with pytest.raises(ValueError):
+        report.with_errors(ideal_parameters(), "trip_point")
+
+
+def test_breakdown_of_the_full_report_is_consistent(capsys, tmp_path):
+    params = loop_with_errors()
+    params["speeds"]["0"]["noise_psd"] = [[1e3, 1e-15], [1e7, 1e-15]]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    assert report.main([str(path)]) == 0
+    values = {name: value for name, value, _ in figures(capsys.readouterr().out)}
+    calibration = performance.calibrated(params, 1)
+    assert values["trim_code_20m"] == calibration.trim
+    lines = report.breakdown(params, calibration.trim, calibration.w1, calibration.w0)
+    for name, value in lines.items():
+        assert values[name] == pytest.approx(value, abs=6e-5)
