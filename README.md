@@ -119,8 +119,8 @@ figures were a phase margin of 64.2 degrees (integrator 1) and 61.4 degrees (int
 -75.9 dBFS of noise at ff, 85 C, 1.62 V with high R and C, and a unit current 1.3% from IREF/8.
 
 `make sine-5m` (the -6 dBFS sine at 5 MHz and tt, trim at its reset code 3, 1024 cycles, raw code,
-extracted core) gave 46.3 dB SNDR, 9.7 dB short of the 56 dB that the specification asks of the
-model at 5 MHz. Its cause is not analysed yet.
+extracted core) gave 60.19 dB SNDR without device bypass, on the design before the OTA's mirrors
+were redrawn. With bypass it had given 46.3 dB (doc/notes/device-bypass-sine.rst).
 `make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
 estimate) ran on this design, but the sine decks stopped after their transients on a control line
 that ngspice read as an output redirect (`doc/notes/control-greater-than-redirect.rst`), so they
