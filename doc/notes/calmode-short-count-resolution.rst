@@ -55,7 +55,10 @@ First attempt: the logic kept the 3x bank connected through the weight steps at 
 does during tuning, so that no node floats and integrator 1 swings a quarter as much. At tt the
 2-unit weight then read 0.075% high, but the 1-unit weight read 0.28% low, and integrator 2 swung
 0.89 V against the plan's 0.8 V, because the single-bit loop leaned on integrator 2 once k1 was a
-quarter. The change was taken back.
+quarter. The change was taken back. Run again on the design with the split bank switch and the
+redrawn OTA mirrors, it gave the same: integrator 1 peaked at 0.44 V, but the 1-unit weight read
+0.283% low at tt and 0.281% low at slow_hot_hv (calmode, signoff sim, extracted core), so it was
+taken back again.
 
 Fix: each side's bank switch is now two switches in series whose middle node is held at VCM by a
 small lvt switch while the bank is open (``keedac_int1``). The switch on the virtual-ground side
