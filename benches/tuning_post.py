@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""k1 of integrator 1 from the summer ramp of benches/tuning.sp, against the ladder's threshold step."""
+"""k1 of integrator 1 from the summer ramp of benches/tuning_k1.sp, against the ladder's threshold step."""
 
 import argparse
 import os

@@ -98,33 +98,35 @@ Transistor-level bench
 
 benches/tuning.sp runs the whole modulator with this logic (keedac_cosim.so) from reset through a
 CAL_START edge, reads the trim where both integrators leave reset into step A, and prints it as
-``code``. A second run of the same deck powers a copy of integrator 1 at that code in its normal
-configuration, with the summer and the ladder and a static DAC code 0, and tuning_post.py takes k1
-from the summer's ramp against the ladder's threshold step (row ``tuning_k1``, at most 5%). We ran
-it at every corner and both speeds (schematic with the regular-nfet comparator, ``signoff sim``
-into build/, one run each):
+``code``. benches/tuning_bench.py then runs benches/tuning_k1.sp, which holds integrator 1 alone at
+that code in its normal configuration, with the summer and the ladder and a static DAC code 0, and
+tuning_post.py takes k1 from the summer's ramp against the ladder's threshold step (row
+``tuning_k1``, at most 5%). The two circuits are kept in separate decks because an unpowered copy
+of integrator 1 beside the modulator made a run 1.7 to 1.8 times as long. We ran the bench at every
+corner and both speeds on the design with the redrawn OTA mirrors (extracted DAC core, ``signoff
+sim`` into build/, one run each, before the two decks were split):
 
-============  =====  ====  =====  ==========  ==============  ==============  ==========
-corner        speed  code  k1     error (%)   summer CM (mV)  tuning cycles   run (min)
-============  =====  ====  =====  ==========  ==============  ==============  ==========
-tt            1      6     1.727  16.2        9.4             92              6.2
-tt            0      7     1.629  20.9        15.3            87              6.4
-slow_cold     1      6     1.668  19.0        11.7            91              6.7
-slow_cold     0      7     1.585  23.1        16.5            85              6.9
-slow_hot      1      7     1.610  21.8        12.9            91              5.8
-slow_hot      0      7     1.603  22.2        17.2            86              6.1
-slow_hot_hv   1      2     1.757  14.7        10.2            105             6.5
-slow_hot_hv   0      3     1.637  20.5        15.2            98              6.4
-fast_cold_lv  1      7     2.057  0.2         8.0             84              5.8
-fast_cold_lv  0      7     2.023  1.8         14.6            78              5.6
-============  =====  ====  =====  ==========  ==============  ==============  ==========
+============  =====  ====  =====  ==========  ==============  ==============
+corner        speed  code  k1     error (%)   summer CM (mV)  tuning cycles
+============  =====  ====  =====  ==========  ==============  ==============
+tt            1      3     2.029  1.5         -1.8            103
+tt            0      3     2.003  2.8         -3.8            104
+slow_cold     1      3     1.961  4.8         +0.6            102
+slow_cold     0      2     2.078  0.9         -2.1            105
+slow_hot      1      4     1.878  8.8         +2.5            99
+slow_hot      0      3     1.973  4.2         0.0             101
+slow_hot_hv   1      0     2.006  2.6         +0.5            113
+slow_hot_hv   0      0     1.984  3.7         -1.5            116
+fast_cold_lv  1      6     2.154  4.6         -4.5            94
+fast_cold_lv  0      5     2.228  8.1         -6.4            95
+============  =====  ====  =====  ==========  ==============  ==============
 
-The row fails at eight of the ten points. Scaled back by the capacitance, the k1 column puts the
-right code at 0 to 3 (k1 of 2.04 at code 3 at tt and SPEED high), so the chosen codes are two to
-five steps too high. The comparators trip short of the ladder's outer taps when the summer's
-common mode sits above the ladder's (the summer CM column), so the fit reads a short threshold step
-and the logic takes k1 as high (doc/notes/tuning-quantizer-threshold-common-mode.rst). Only
-fast_cold_lv passes, where code 7 is right anyway. Integrator 1 peaked at 0.46 V during tuning.
+The row holds at eight of the ten points. At slow_hot (SPEED high) and fast_cold_lv (SPEED low) the
+code is one step off, in the direction of the remaining difference between the summer's common mode
+and the ladder's. The comparators move their thresholds by about 2.5% a millivolt of it
+(doc/notes/tuning-quantizer-threshold-common-mode.rst).
+
+Integrator 1 peaked at 0.37 to 0.48 V during tuning.
 
 Calibration
 -----------

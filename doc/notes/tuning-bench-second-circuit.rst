@@ -17,3 +17,7 @@ on the way.
   off and both outputs and virtual grounds at VSS (tail node at 0 V), and the summer output did not
   move when the reset opened. The copy's virtual grounds and outputs are now held at mid-rail by
   ``.ic`` for the operating point only, and the ramp then runs at the expected rate.
+
+The two circuits have since been split into benches/tuning.sp and benches/tuning_k1.sp, which
+benches/tuning_bench.py runs one after the other, so the problem no longer arises and the first run
+carries no copy (4.0 to 4.4 CPU minutes a run at tt against 7.3 to 7.5).
