@@ -74,10 +74,13 @@ def compose(deck, header, netlist, parameters):
 
 
 def simulate(deck, folder, parameters=None):
-    """Run one deck in its own folder and return its log, or stop at any ngspice error."""
+    """Run one deck in its own folder and return its log, or stop at any ngspice error.
+
+    $ROOT in the deck (the d_cosim library's path) becomes the project's folder.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     text = compose(BENCHES / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), parameters or {})
-    (folder / "run.sp").write_text(text)
+    (folder / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)

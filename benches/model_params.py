@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from noise_post import read_band, read_spectra
-from runlog import printed
+from runlog import named_columns, printed
 
 CODES = 8
 COMPARATORS = 7
@@ -62,25 +62,8 @@ def full_scale(unit, input_ohm):
 # RECORDS
 
 def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        with open(path) as stream:
-            header = [re.sub(r"^v\((.*)\)$", r"\1", word) for word in stream.readline().split()]
-            values = np.array(stream.read().split(), dtype=float)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"cannot read {path}: {error}")
-    if not header or len(values) % len(header):
-        raise SystemExit(f"{path}: the values do not fill the {len(header)} named columns")
-    table = values.reshape(-1, len(header))
-    if table.shape[0] < 3 or not np.all(np.isfinite(table)):
-        raise SystemExit(f"{path} holds fewer than three rows, or a value that is not a number")
-    columns = dict(zip(header, table.T))
-    missing = [name for name in ("time", *names) if name not in columns]
-    if missing:
-        raise SystemExit(f"{path} has no column {missing[0]}")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise SystemExit(f"{path}: time does not increase")
-    return columns
+    """Columns of a wrdata file, by name, with at least three rows and the given names."""
+    return named_columns(path, names, rows=3)
 
 
 def window(columns, start, stop, points):

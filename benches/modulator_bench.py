@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model_bench import BENCHES, ERRORS, ROOT, compose, setting
+from model_bench import ROOT, setting, simulate
 from runlog import printed
 
 LEVELS = 7
@@ -59,17 +59,7 @@ def cpu_seconds():
 
 def transient(deck, folder):
     """The modulator deck with the corner's header and netlist; $ROOT points the d_cosim model at the project."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = compose(BENCHES / deck, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), {})
-    (folder / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    output = (folder / "run.log").read_text(errors="replace")
-    bad = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
-    if done.returncode or bad:
-        raise SystemExit(f"{deck} in {folder}: ngspice failed: {bad[0] if bad else f'exit code {done.returncode}'}")
-    return output
+    return simulate(deck, folder)
 
 
 def script(command, folder, log_name):

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from runlog import named_columns
+
 COMPARATORS = 7
 REFERENCES = {0: ("xq.tn3", "xq.tp3"), 1: ("xq.tn2", "xq.tp2"), 2: ("xq.tn1", "xq.tp1"), 3: ("vcm", "vcm"),
               4: ("xq.tp1", "xq.tn1"), 5: ("xq.tp2", "xq.tn2"), 6: ("xq.tp3", "xq.tn3")}
@@ -20,21 +22,8 @@ GRID = 1e-12
 
 
 def read_record(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    try:
-        with open(path) as stream:
-            names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in stream.readline().split()]
-            values = np.array(stream.read().split(), dtype=float)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"cannot read {path}: {error}")
-    if not names or len(values) % len(names):
-        raise SystemExit(f"{path}: the values do not fill the {len(names)} named columns")
-    table = values.reshape(-1, len(names))
-    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise SystemExit(f"{path}: the columns do not match the {len(names)} names, or a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise SystemExit(f"{path}: time does not increase")
-    return dict(zip(names, table.T))
+    """Columns of the trip record, by vector name."""
+    return named_columns(path)
 
 
 def read_visits(log):
