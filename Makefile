@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box test signoff pending plots layout layout-png clean
+.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box test signoff pending plots datasheet-plots datasheet-tables layout layout-png clean
 
 all: cosim
 
@@ -48,6 +48,18 @@ plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_spectrum.py build/signoff/keedac.sim.sine/spec/sine/tt/codes.txt --title "Schematic, tt, -6 dBFS, 1024 points:"
 	$(PYTHON) tools/plot_yield.py build/signoff/keedac/spec --out doc/yield_histogram.png --title "Schematic model after tuning and calibration, 200 mismatch draws a corner"
+
+datasheet-plots: deps layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/datasheet/model_tt
+	$(PYTHON) tools/plot_model_spectrum.py build/datasheet/model_tt/spec/model/tt/params.json --out doc/model_spectrum.png
+	$(PYTHON) tools/plot_sndr_amplitude.py build/datasheet/model_tt/spec/model/tt/params.json --out doc/sndr_amplitude.png
+
+# The table goes to a scratch file first, so that a failing run cannot empty the committed one.
+datasheet-tables:
+	mkdir -p build
+	$(PYTHON) tools/datasheet_tables.py build/signoff/keedac/spec/values.csv > build/datasheet_characteristics.rst
+	mv build/datasheet_characteristics.rst doc/datasheet_characteristics.rst
 
 pending:
 	@cat signoff/pending

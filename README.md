@@ -136,17 +136,37 @@ fault are not built yet. Every open item, with its reason and best figure, is li
 ## Loop delay and coefficients
 
 The DAC pulse starts half a clock after each sample, plus the excess delay of the retiming latch,
-the summer and the first integrator. At tt the benches give 0.35 ns for the retiming latch
-(`retime`), a 1.39 ns time constant for a direct-path step into the quantizer (`summer_step`) and
-1.57 ns of closed-loop lag for integrator 1 (`int1_loop`), about 3.3 ns or 0.066 T in all. The
-summer's weights are set for a pulse from 0.56 T to 1.56 T, where the impulse-invariant mapping of
-(1 - z^-1)^2 gives k1 = 2.06, k2 = 1 and k0 = 1.0 (`model/loop.py`). At the measured 0.566 T the
-coefficients would be 2.066 and 0.99, well inside what the loop tolerates.
+the summer and the first integrator. The summer's weights are set for a pulse from 0.56 T to 1.56 T,
+where the impulse-invariant mapping of (1 - z^-1)^2 gives k1 = 2.06, k2 = 1 and k0 = 1.0
+(`model/loop.py`). The model bench measures the coefficients in circuit at every corner, and at tt
+it reads k1 = 2.04 at trim code 3, k2 = 0.97 and k0 = 0.995, with 0.63 ns from the falling clock
+edge to the DAC's charge and a 2.41 ns summer time constant (`signoff sim`, schematic blocks with
+the extracted DAC core). The model takes the integrators' gain and bandwidth, the summer's pole and
+the excess delay from the same runs, so the loop that it simulates carries the real delay.
 
-The comparator of the second offset attempt loads the summer more: its step now settles with a
-2.32 ns time constant at tt (`summer_step`, sim), and the excess delay grows to about 4.2 ns or
-0.084 T. The coefficients were not re-derived for it; at 0.585 T they would be k1 = 2.085 and
-k0 = 1.05 against the 2.06 and 1.0 that are set.
+## Behavioural model
+
+`model/` is a Python model of the loop on numpy and scipy. It steps the continuous-time loop once a
+clock with the exact solution of its linear parts (both integrators with their OTAs' gain and
+bandwidth, the summer's pole, the direct path and the delayed DAC pulse), quantizes with the seven
+measured trip points, feeds back the three cells' static and dynamic weights, and adds the
+input-referred noise of the corner's `.noise` run as a seeded sequence with that spectrum. It runs
+the tuning and the weight calibration exactly as the RTL does, then corrects the word.
+
+- `model` (command bench) runs the block decks at the corner through signoff's header and netlist
+  (`benches/model_*.sp`, `dac_weights.sp`, `noise.sp`), writes `params.json`, and prints the model's
+  SNDR at both speeds, the calibration error over three sets of lower weights, the maximum stable
+  amplitude at both speeds, the SNDR at -4 dBFS and a breakdown of the SNDR by error.
+- `modulator` (command bench) runs the transistor-level half-scale DC record and the same
+  extraction, and prints the model's mean code against the transistors' (`model_gap_pct`).
+- `yield` (command bench) runs one mismatch draw of the DAC core, the quantizer and integrator 1 a
+  sample, puts the draw's weights, trip points and input offset over the corner's nominal
+  parameters, and prints whether the model's SNDR after tuning and calibration reaches 54 dB.
+- `make model-box` sweeps the model over the whole R, C, VDD and temperature box, with the supply
+  moved after tuning and the 5 MHz tuning ramp swept in k1 and start phase (`doc/model_box.rst`).
+
+Every model figure that includes noise says so, because ngspice's devices are silent in transient
+and the noise is a `.noise` estimate at a static DAC code.
 
 ## Sign-off
 
@@ -164,17 +184,19 @@ make sine     # main job: builds the logic library, runs the sine record at tt, 
 make test     # tests of the project's own measurement scripts, with pytest
 ```
 
-Both install the Python packages they use (numpy, pytest, gdstk) with pip. `bash .ci/run` builds
+Both install the Python packages they use (numpy, scipy, pytest, gdstk) with pip. `bash .ci/run` builds
 the logic and the DAC core's GDS, runs the tests and then `signoff run` on every configuration in
 `signoff/`, and prints the open items.
 
 Other targets: `make layout` writes the DAC core's GDS into `build/gds/`, `make layout-png` redraws
 `doc/dac_layout.png`, `make gmid` remakes the gm/ID tables, `make signoff` runs the whole
-sign-off, `make plots` redraws the spectrum from the last `make sine` (it installs matplotlib), and
+sign-off, `make plots` redraws the spectrum from the last `make sine` and the yield histogram from the last
+`make signoff` (it installs matplotlib), and
 `make pending` prints the open items. Three targets run what is too long for CI, each into
 `build/records/`: `make sine-5m` (the sine record at 5 MHz and tt), `make corner-sines` (tuned
 sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise estimate) and
-`make crossed` (block benches at the crossed corners).
+`make crossed` (block benches at the crossed corners). `make model-box` runs the model over the
+whole box into `build/model_box/` and rewrites `doc/model_box.rst`.
 
 ## Run time
 
@@ -213,7 +235,8 @@ integrator 1 through its first run, is the first place to cut (split into two de
 | `benches/` | ngspice testbenches and their post scripts |
 | `rtl/` | SystemVerilog logic and the d_cosim wrapper |
 | `layout/` | gdstk script of the drawn DAC core |
-| `model/` | Python loop model (coefficients so far) |
+| `model/` | Python behavioural model of the loop, tuning, calibration and correction |
+| `flow/` | OpenROAD flow script, constraints and report reader for the logic |
 | `tables/gmid/` | generated gm/ID tables |
 | `tests/` | pytest tests of the measurement scripts; RTL testbenches in `tests/rtl/` |
 | `signoff/` | sign-off configurations (`keedac.toml`, `dac.toml`), locked limits, open items; `records/` holds the configuration of the runs outside CI |
