@@ -124,9 +124,15 @@ fast_cold_lv  0      5     2.228  8.1         -6.4            95
 The row holds at eight of the ten points. At slow_hot (SPEED high) and fast_cold_lv (SPEED low) the
 code is one step off, in the direction of the remaining difference between the summer's common mode
 and the ladder's. The comparators move their thresholds by about 2.5% a millivolt of it
-(doc/notes/tuning-quantizer-threshold-common-mode.rst).
+(doc/notes/tuning-quantizer-threshold-common-mode.rst). Integrator 1 peaked at 0.37 to 0.48 V
+during tuning.
 
-Integrator 1 peaked at 0.37 to 0.48 V during tuning.
+The model runs the same tuning on the parameters that the model bench extracts at each corner
+(``signoff sim`` of the model bench on the same design, 20 MHz / 5 MHz): tt 3/3, slow_cold 3/4,
+slow_hot 4/4, slow_hot_hv 0/0 and fast_cold_lv 6/6. The transistors chose the same code at seven of
+the ten points and a code one step away at the other three (slow_cold, slow_hot and fast_cold_lv at
+SPEED low). The model's trip points come from a deck run at the summer's common mode in a static
+loop, while the transistor ramp sees the common mode of the ramp itself.
 
 Calibration
 -----------
