@@ -46,7 +46,7 @@ signoff: cosim layout
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/plot_spectrum.py build/signoff/keedac.sim.sine/spec/sine/tt/codes.txt --title "Schematic, tt, -6 dBFS, 1024 points:"
+	$(PYTHON) tools/plot_spectrum.py build/signoff/keedac.sim.sine/spec/sine/tt/codes.txt --title "Extracted DAC core, tt, -6 dBFS, 1024 points:"
 	$(PYTHON) tools/plot_yield.py build/signoff/keedac/spec --out doc/yield_histogram.png --title "Schematic model after tuning and calibration, 200 mismatch draws a corner"
 
 datasheet-plots: deps layout

@@ -55,58 +55,66 @@ the ladder, then measures the DAC weights with that trim.
 
 ## Results
 
-Each figure names its run in the last column. "CI" is this design's `.ci/run` on a clean clone
-(`signoff run`, run folders under `build/signoff/`), which was run while the records below ran on
-the same machine; the long calibration runs at tt and slow_cold exceeded their time limit there and
-gave no figures. "sim" is a `signoff sim` run of the bench while designing, on this design unless
-the row says otherwise. "Extracted" means that the deck simulates the drawn DAC core as Magic
-extracts it (capacitance only) and the rest of the circuit as hand-written netlists with estimated
-junction and wire loads; "schematic" means a deck without the DAC core. The behavioural model is not
-built yet. Devices are silent in transient, so the transient records have no circuit noise; noise
-is a separate `.noise` estimate at a static DAC code.
+Each figure names its run. "CI" is `.ci/run` on a clean clone of this design (`signoff run`, run
+folders under `build/signoff/`), which took 68 minutes on 8 cores and ended `SIGNOFF FAIL` only on
+three rows of `signoff/pending` that had come to pass; they were then removed, so the same run now
+ends `SIGNOFF OPEN`. "sim" is a `signoff sim` run of the bench while designing. "Extracted" means
+that the deck simulates the drawn DAC core as Magic extracts it (capacitance only) and the rest of
+the circuit as hand-written netlists with estimated junction and wire loads; "schematic" means a
+deck without the DAC core; "model" means the behavioural model with its parameters from block
+benches (schematic blocks, extracted DAC core) at the same corner, and every model SNDR includes a
+`.noise` estimate of the input-referred noise. Devices are silent in transient, so the transistor
+records hold no circuit noise.
 
 | Row | Figure | Limit | Result | Corners | Source | Run |
 |---|---|---|---|---|---|---|
-| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code | at least 56 dB | 59.2 dB in the first cut; no finished run of this design yet | tt | schematic | first cut CI |
-| mean_code | mean-code error, half-scale DC, 128 cycles, 20 MHz, against the instance's full scale | at most 2% | 0.045 to 0.69% | all five | extracted | CI |
-| mean_code_5m | the same at 5 MHz, SPEED low | at most 2% | 0.12 to 0.56% | all five | extracted | sim, before the bank switch change |
-| power | supply power at 20 MHz, analog blocks only (the logic runs as RTL, so its share is not in this figure) | at most 7.5 mW | 1.97 mW | tt | extracted | CI |
-| ota1_pm | phase margin, integrator 1, both speeds, DM and CM | at least 55 deg | 66.4 deg worst | all five | extracted | CI |
-| ota2_pm | phase margin, integrator 2, both speeds, DM and CM | at least 55 deg | 64.5 deg worst | all five | schematic | CI |
-| logic_bench | RTL testbench failures | 0 | 0 | | RTL, Icarus | CI |
-| logic_reset | unknown outputs after reset | 0 | 0 | | RTL, Icarus | CI |
-| tuning_k1 | k1 error at the trim code that the tuning chose, both speeds | at most 5% | 0.17% (fast_cold_lv, SPEED high) to 23.1%, open | all five | extracted | sim and CI |
-| cal_swing_int1 | integrator 1 peak swing, tuning and calibration | at most 0.6 V | 0.56 V at tt (code 6), open | tt | extracted | sim |
-| cal_swing_int2 | integrator 2 peak swing, calibration | at most 0.8 V | 0.30 V at tt | tt | extracted | sim |
-| cal_dynamic_w1 | 2-unit weight in the running calibration loop against its DC weight, % of the MSB | at most 0.1% | 0.025% at tt | tt | extracted | sim |
-| cal_dynamic_w0 | 1-unit weight in the running calibration loop against its DC weight, % of the MSB | at most 0.1% | 0.008% at tt | tt | extracted | sim |
-| noise_budget | input-referred noise, thermal and flicker, both bands | at most -75 dBFS | -76.2 dBFS at slow_hot_hv, 625 kHz band; -75.8 to -82.3 dBFS at all five corners and both bands before the last mirror change | all five | schematic, .noise | sim |
-| direct_path_settling | direct-path step settled by the next sample | at least 99% | 99.999% worst, tau 2.32 to 2.64 ns | all five | schematic | sim |
-| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.55 to 0.84 ns | all five | schematic | sim |
-| comparator_offset | middle comparator's offset sigma, 10 samples | at most 3 mV | 3.60 mV, open | tt | schematic | sim |
-| quantizer_offset | the seven comparators' offset sigma (root-mean-square), 30 samples | at most 3 mV | 3.50 and 3.52 mV, open | slow_cold, slow_hot | schematic | sim |
-| retime_delay | falling clock edge to the DAC switch drives | at most 1 ns | 0.35 to 0.52 ns | all five | schematic | first cut CI |
+| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code, trim at its reset code 3 | at least 56 dB | 56.71 dB (the model gives 58.24 dB on the same record) | tt | extracted | CI |
+| mean_code | mean-code error, half-scale DC, 128 cycles, 20 MHz | at most 2% | 0.003 to 0.106% | all five | extracted | CI |
+| mean_code_5m | the same at 5 MHz, SPEED low | at most 2% | 0.046 to 0.22% | all five | extracted | CI |
+| model_agreement | model against transistors on the mean code of the mean_code run | at most 1% | 0 to 0.223% | all five | model and extracted | CI |
+| power | supply power at 20 MHz, analog blocks (the logic is RTL in the transistor runs) | at most 7.5 mW | 1.99 mW, plus 0.47 to 0.67 mW for the routed logic (flow bench, activity 0.1) | tt | extracted | CI |
+| ota1_pm | phase margin, integrator 1, both speeds, DM and CM | at least 55 deg | 66.3 deg worst | all five | extracted | CI |
+| ota2_pm | phase margin, integrator 2, both speeds, DM and CM | at least 55 deg | 64.4 deg worst | all five | schematic | CI |
+| sndr_20m | SNDR after tuning and calibration, -6 dBFS, 20 MHz | at least 56 dB | 56.09 (slow_hot) to 61.58 dB | all five | model | CI |
+| sndr_5m | the same at 5 MHz, 156.25 kHz band | at least 56 dB | 56.76 (slow_hot) to 61.73 dB | all five | model | CI |
+| yield | share of 200 mismatch draws a corner reaching 54 dB after calibration | at least 95% | 100% at both | slow_cold, slow_hot | model | CI |
+| cal_weights | largest lower-weight estimate error, weights as measured and shifted by +3%/-2% and -2%/+3% | at most 0.1% | 0.032 to 0.036% | all five | model | CI |
+| stability | maximum stable amplitude, both speeds (criterion in `model/performance.py`) | at least -4 dBFS | -1 dBFS | all five | model | CI |
+| sndr_m4 (stretch) | SNDR after calibration, -4 dBFS, 20 MHz | at least 59 dB | 60.37 dB | tt | model | CI |
+| input_offset (stretch) | untrimmed input offset, 3 sigma of 200 draws | reported | -14.8 to +13.6 mV | slow_cold, slow_hot | schematic | CI |
+| logic_bench, logic_reset | RTL testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL | CI |
+| flow_route, flow_setup, flow_hold | routed logic, slow and fast Liberty corners, 5% derate | 0, at least 0, at least 0 | 0 violations, 9.52 ns, 0.09 ns | | routed logic | CI |
+| tuning_k1 | k1 error at the trim code that the tuning chose, both speeds | at most 5% | 0.85 to 8.83%, open at two points | all five | extracted | CI |
+| cal_swing_int1 | integrator 1 peak swing, calibration | at most 0.6 V | 0.583 to 0.711 V, open | all five | extracted | CI |
+| cal_swing_int2 | integrator 2 peak swing, calibration | at most 0.8 V | 0.297 to 0.402 V | all five | extracted | CI |
+| cal_dynamic_w1, cal_dynamic_w0 | lower weights in the running calibration loop against their DC weights, % of the MSB | at most 0.1% | 0.010 to 0.044%, 0.0003 to 0.015% | all five | extracted | CI |
+| noise_budget | input-referred noise, thermal and flicker, both bands, `.noise` estimate | at most -75 dBFS | -76.2 dBFS worst (slow_hot_hv, 625 kHz) | all five | extracted | CI |
+| direct_path_settling | direct-path step settled by the next sample | at least 99% | 99.999% worst | all five | schematic | CI |
+| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.55 to 0.84 ns | all five | schematic | CI |
+| comparator_offset | middle comparator's offset sigma, 10 samples | at most 3 mV | 3.60 mV, open | tt | schematic | CI |
+| quantizer_offset | the seven comparators' offset sigma (root-mean-square), 30 samples | at most 3 mV | 3.50 and 3.52 mV, open | slow_cold, slow_hot | schematic | CI |
+| retime_delay | falling clock edge to the DAC switch drives | at most 1 ns | 0.35 to 0.52 ns | all five | schematic | CI |
 | dac_unit_current | unit current of the drawn core against IREF/8 (`signoff/dac.toml`) | at most 2% | 0.04 to 0.70% | all five | extracted | CI, SIGNOFF PASS |
 
 The DAC core is clean in Magic's full DRC and in the kit's KLayout deck and matched by netgen LVS
-(`signoff/dac.toml`, SIGNOFF PASS). Its layout is in `doc/design/dac.rst`. Three planted faults
+(`signoff/dac.toml`, SIGNOFF PASS). Its layout is in `doc/design/dac.rst`. Four planted faults
 (`tests/faults/`) are caught: the OTA's Miller capacitors at a quarter of their value by `ota1_pm`,
-the low DAC bits of calibration step B swapped by `logic_bench`, and the 1-unit cell's place given
-to the 2-unit cell in the layout script by LVS.
+R2 drawn at half its length by the model's `sndr_20m` (k2 rises 1.8 times and the loop fails at
+fast_cold_lv), the low DAC bits of calibration step B swapped by `logic_bench`, and the 1-unit
+cell's place given to the 2-unit cell in the layout script by LVS.
 
-Two mismatch benches print one draw's figures for the yield run to come: `quantizer_trip` (the
-seven trip points, in CI through `quantizer_offset`) and `integrator_offset` (the OTAs' offsets and
-the modulator's untrimmed input offset). signoff runs a bench only for a row, and no row of the
-specification bears on the integrator offsets, so `integrator_offset` does not run in CI. Outside CI,
-over 30 samples, it gave 3.31 mV sigma of input offset at slow_cold and 3.26 mV at slow_hot; the
-quantizer and integrator benches together with the DAC bench took about 11 s of CPU a draw at
-slow_cold on a lightly loaded machine and up to 16 s on a heavily loaded one
-(`doc/design/mismatch-benches.rst`).
+The datasheet is `doc/datasheet.rst`, with the characteristics by corner generated from the CI run,
+the power by block, the calibration sequence and its timing, the registers and the recalibration
+rule (repeat calibration after the supply moves by more than 240 mV, from the model's box sweep in
+`doc/model_box.rst`). RST_N must be released within 10 ns after a rising CLK edge, because the logic
+has no reset synchroniser (`doc/design_review.rst`, row G).
 
 ![Spectrum of the sine record](doc/sine_spectrum.png)
 
-The spectrum above is the `sine` run at tt of the first cut (schematic, 1024 points, Hann
-window), drawn by `tools/plot_spectrum.py`; it has not been redrawn from this CI run.
+The spectrum above is the `sine` run at tt of the CI run (extracted DAC core, 1024 points, Hann
+window), drawn by `tools/plot_spectrum.py`. The model, run on the same record (raw code, no noise,
+`python3 -m model.report PARAMS --raw-record` with the tt parameters of the model bench), gives
+58.24 dB against the transistors' 56.71 dB; the cause of the 1.5 dB is not known yet.
 
 ### Records outside CI
 
@@ -117,21 +125,20 @@ ff, 85 C, 1.62 V with low and with high R and C; ff, 85 C, 1.98 V. Every row hel
 figures were a phase margin of 64.2 degrees (integrator 1) and 61.4 degrees (integrator 2) at ff,
 85 C, 1.98 V, 99.998% direct-path settling, 0.84 ns comparator delay, 0.52 ns retiming delay,
 -75.9 dBFS of noise at ff, 85 C, 1.62 V with high R and C, and a unit current 1.3% from IREF/8.
+These runs were made before the OTA's mirrors were redrawn.
 
 `make sine-5m` (the -6 dBFS sine at 5 MHz and tt, trim at its reset code 3, 1024 cycles, raw code,
 extracted core) gave 60.19 dB SNDR without device bypass, on the design before the OTA's mirrors
 were redrawn. With bypass it had given 46.3 dB (doc/notes/device-bypass-sine.rst).
-`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
-estimate) ran on this design, but the sine decks stopped after their transients on a control line
-that ngspice read as an output redirect (`doc/notes/control-greater-than-redirect.rst`), so they
-gave no SNDR; the deck is mended and the target must be run again. Its noise runs on the extracted
-core gave -76.2 dBFS at slow_hot and slow_hot_hv and -79.2 dBFS at fast_cold_lv in the 625 kHz
-band.
 
-The model rows (SNDR after calibration at both speeds and every corner, yield, calibration error,
-stability, agreement with the transistors), the logic's OpenROAD flow, the datasheet and the model
-fault are not built yet. Every open item, with its reason and best figure, is listed in
-`signoff/pending`, which CI prints.
+`make model-box` (`doc/model_box.rst`, model): over the whole R, C, VDD and temperature box at both
+speeds the lowest SNDR is 56.5 dB and the lowest stable amplitude -4.0 dBFS, and calibration must be
+repeated after a supply change of more than 240 mV.
+
+`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
+estimate) has no finished run of this design; it stays in `signoff/pending`.
+
+Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
 ## Loop delay and coefficients
 
@@ -200,32 +207,37 @@ whole box into `build/model_box/` and rewrites `doc/model_box.rst`.
 
 ## Run time
 
-The whole-modulator transient has about 3000 equations and 400 transistors. In the first cut's CI
-run the sine record (1098 cycles after the operating point) took 33 minutes, 1.8 s a clock cycle, and
-the whole `.ci/run` took 41 to 44 minutes on 8 cores. Device bypass made the long transients 13% faster but
-cost the sine record 16 dB, so it is not used (doc/notes/device-bypass-sine.rst). The calibration bench now counts 64 cycles a step after 32 of settling, about a
-third of its former length.
+The whole-modulator transient has about 3000 equations and 400 transistors. The CI run of this
+design took 68 minutes on 8 cores and 472 CPU minutes (user time of `.ci/run`), over both the
+30-minute aim and the 240 CPU minutes that a smaller CI machine needs. Its last 25 minutes shared
+the machine with the corner sine records at low priority. The sine record alone took 46 minutes
+there (1098 cycles, 2.5 s a cycle on the loaded machine, against 1.8 s a cycle on an idle one).
+Device bypass made the long transients 13% faster but cost the sine record 16 dB, so it is not
+used (doc/notes/device-bypass-sine.rst).
 
-This session's own `.ci/run` ran beside the records below and is no measure of CI time. The table
-gives each bench's CPU minutes per run from single runs while designing, so it is an estimate, and
-the 35-minute target for the whole CI is not verified yet.
+The table gives each bench's CPU minutes per run from single runs while designing, so it is an
+estimate; on the loaded CI machine the total came out about a quarter higher.
 
 | Bench | Runs | CPU minutes a run | CPU minutes |
 |---|---|---|---|
-| sine | 1 | about 33 (1098 cycles, 1.8 s a cycle) | 33 |
+| sine | 1 | about 33 (1098 cycles) | 33 |
+| yield | 400 draws and 2 nominal extractions | 0.19 (11 s a draw) | 77 |
 | calmode | 5 | about 14 (480 cycles with tuning) | 70 |
-| tuning | 10 | 6 to 7 | 65 |
+| modulator (transient, extraction and model) | 5 | about 9.3 | 47 |
 | modulator_5m | 5 | about 9 | 45 |
-| modulator | 5 | about 6 | 30 |
-| quantizer_trip | 60 (30 samples at two corners) | 0.13 | 8 |
+| tuning (two decks) | 10 | about 4.2 | 42 |
 | int1_loop, int2_loop, noise, summer_step, comparator, retime | 60 | under 1 | 15 |
-| faults (ota1_pm and logic_bench again) | 11 | under 1 | 6 |
-| logic, reset, dac.toml | | under 1 | 2 |
-| total | | | about 270 |
+| faults (ota1_pm, logic_bench, and the model bench at five corners with R2 halved) | | | 15 |
+| flow | 1 | 12 | 12 |
+| model | 5 | about 1.6 | 8 |
+| quantizer_trip | 60 (30 samples at two corners) | 0.13 | 8 |
+| logic, reset, dac.toml, tests | | | 4 |
+| total | | | about 376 |
 
-The total is over the aim of 240 CPU minutes; the tuning bench, which simulates a spare copy of
-integrator 1 through its first run, is the first place to cut (split into two decks it would take
-3 to 4 minutes a run).
+The tuning bench's split into two decks saved about 23 CPU minutes. The next places to cut are the
+calibration bench, whose 32 settling and 64 counted cycles a step could shrink now that the end
+state is removed by charge balance, and the modulator bench's transient, whose extraction repeats
+the model bench's.
 
 ## Layout of the repository
 
