@@ -474,9 +474,6 @@ CI run.
    * - corner sines
      - the tuned sine records at slow_hot, slow_hot_hv and fast_cold_lv (``make corner-sines``)
        have no finished run of this design.
-   * - cold bias start
-     - at slow_cold and fast_cold_lv the whole-modulator transients start with the DAC unit
-       current 48 to 78% above its DC value, relaxing over tens of microseconds.
    * - logic power
      - the power row counts the analog blocks only. The routed logic's 0.47 to 0.67 mW is added
        under `Power`_ and in no row.

@@ -21,3 +21,15 @@ Not fixed yet. Until it is, figures of the whole-modulator transients at slow_co
 (full scale, the tuned sine at fast_cold_lv) carry a unit current that is not the DC one, and the
 item ``cold_bias_start`` stands in ``signoff/pending``. The next step is to find which node of the
 bias the operating point leaves off and to start the transient from the bias block's own DC state.
+
+Resolved with device bypass off
+-------------------------------
+
+The runs above were made with ``option bypass=1``, which was set on the long transients in the
+same session as the longer mirror (doc/notes/device-bypass-sine.rst). With bypass a device whose
+terminal voltages move less than the tolerances keeps its last evaluation, which suits a bias node
+that drifts slowly from a wrong start. In the CI run without bypass the replica's seven units
+carried 8.779 uA at slow_cold and 8.843 uA at fast_cold_lv on average over the 20 MHz record
+(3.71 to 10.11 us), 1.254 and 1.263 uA a unit, which are the DC bench's figures at those corners.
+The 5 MHz records read the same. We did not run the bypassed deck again to separate the two causes,
+so the mechanism above is the likely one, not a proven one.
