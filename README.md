@@ -135,8 +135,12 @@ were redrawn. With bypass it had given 46.3 dB (doc/notes/device-bypass-sine.rst
 speeds the lowest SNDR is 56.5 dB and the lowest stable amplitude -4.0 dBFS, and calibration must be
 repeated after a supply change of more than 240 mV.
 
-`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv with each corner's noise
-estimate) has no finished run of this design; it stays in `signoff/pending`.
+`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv, raw code, extracted
+core, with each corner's noise estimate) on this design: slow_hot gave 55.65 dB at the trim code 4
+that its tuning chose, and slow_hot_hv 53.45 dB at code 0, both below 56 dB before the
+noise is added. With the corners' -76.2 dBFS of `.noise` estimate in the 625 kHz band they come to
+about 55.5 and 53.4 dB, margins of -0.5 and -2.6 dB. The fast_cold_lv record had not finished when
+this was written. The failure is not analysed yet; it stays in `signoff/pending`.
 
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
