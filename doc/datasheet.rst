@@ -473,8 +473,8 @@ CI run.
      - 0.711 V at slow_hot_hv and 0.583 to 0.711 V over the five corners, against 0.6 V.
    * - corner sines
      - the tuned transistor-level sine records (``make corner-sines``, raw code, extracted DAC
-       core) gave 55.65 dB at slow_hot and 53.45 dB at slow_hot_hv before noise, about 55.5 and
-       53.4 dB with the .noise estimate. The fast_cold_lv record had not finished. Not analysed.
+       core) gave 55.65 dB at slow_hot and 53.45 dB at slow_hot_hv before noise, 55.50 and 53.36
+       dB with the .noise estimate, and 60.73 dB at fast_cold_lv. Not analysed.
    * - logic power
      - the power row counts the analog blocks only. The routed logic's 0.47 to 0.67 mW is added
        under `Power`_ and in no row.

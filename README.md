@@ -135,12 +135,16 @@ were redrawn. With bypass it had given 46.3 dB (doc/notes/device-bypass-sine.rst
 speeds the lowest SNDR is 56.5 dB and the lowest stable amplitude -4.0 dBFS, and calibration must be
 repeated after a supply change of more than 240 mV.
 
-`make corner-sines` (tuned sines at slow_hot, slow_hot_hv and fast_cold_lv, raw code, extracted
-core, with each corner's noise estimate) on this design: slow_hot gave 55.65 dB at the trim code 4
-that its tuning chose, and slow_hot_hv 53.45 dB at code 0, both below 56 dB before the
-noise is added. With the corners' -76.2 dBFS of `.noise` estimate in the 625 kHz band they come to
-about 55.5 and 53.4 dB, margins of -0.5 and -2.6 dB. The fast_cold_lv record had not finished when
-this was written. The failure is not analysed yet; it stays in `signoff/pending`.
+`make corner-sines` (tuned sines, raw code, extracted core, with each corner's noise estimate,
+`build/records/corner_sines/summary.txt`) on this design:
+
+| Corner | Trim code (from its tuning) | Transistor SNDR | Noise (.noise, 625 kHz) | SNDR with noise | Margin over 56 dB |
+|---|---|---|---|---|---|
+| slow_hot | 4 | 55.65 dB | -76.22 dBFS | 55.50 dB | -0.50 dB |
+| slow_hot_hv | 0 | 53.45 dB | -76.22 dBFS | 53.36 dB | -2.64 dB |
+| fast_cold_lv | 6 | 60.98 dB | -79.25 dBFS | 60.73 dB | +4.73 dB |
+
+The two slow corners miss 56 dB. The cause is not analysed yet; it stays in `signoff/pending`.
 
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
