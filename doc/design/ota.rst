@@ -25,7 +25,8 @@ Circuit
   of equal units (2/0.5 um and 7/1 um pfets, 4/0.5 um nfets), so their ratios hold at both speeds.
   With unequal widths the output common mode sat 16 to 37 mV above VCM, and 12 mV more at SPEED
   low (doc/notes/ota-output-common-mode.rst). The fixed loads' diode is 7.7 um wide against the
-  loads' 7 um, which centres the remaining spread on VCM.
+  loads' 7 um, which centres the remaining spread on VCM. The reference sink now carries IBIAS/2 instead of
+  IBIAS/4, which costs about 10 uW per OTA at SPEED high.
 
 The sense node (CMS) and the common-mode amplifier's gate (CMG) are separate ports, joined by the
 integrator's parent. The loop-gain testbenches open the common-mode loop between them, so no probe
