@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box test signoff pending plots datasheet-plots datasheet-tables layout layout-png clean
+.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box model-sine test signoff pending plots datasheet-plots datasheet-tables layout layout-png clean
 
 all: cosim
 
@@ -37,6 +37,16 @@ crossed: deps cosim layout
 model-box: deps layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,slow_hot,slow_hot_hv,fast_cold_lv -j 2 --out build/model_box/corners
 	$(PYTHON) tools/model_box.py --anchors build/model_box/corners/spec/model --out build/model_box/sweep --doc doc/model_box.rst --jobs 2
+
+# The model on the transistor sine's own record (raw code, no noise) beside the transistor's figure
+# from SINE_RUN, the folder of a sine run at the same corner and trim code
+CORNER ?= tt
+TRIM ?= 3
+SINE_RUN ?= build/signoff/keedac/spec/sine/tt
+model-sine: deps layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model_sine/$(CORNER)
+	$(PYTHON) -m model.report build/model_sine/$(CORNER)/spec/model/$(CORNER)/params.json --raw-record --trim $(TRIM) --settlings 8
+	@grep -H '^sndr_db' $(SINE_RUN)/post.log || { echo "no transistor sine record in $(SINE_RUN)" >&2; exit 1; }
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests

@@ -172,13 +172,25 @@ def dc_report(params, fraction, speed, count):
     show("mean_code", float(np.mean(2 * codes[DC_SETTLE:] - LEVELS)))
 
 
-def raw_record_report(params, speed):
-    """SNDR of the raw code of the transistor sine bench's record: 0.35 V peak, reset trim, no noise."""
+def raw_record_report(params, speed, trim=TRIM_RESET, settlings=1):
+    """SNDR of the raw code of the transistor sine bench's record: 0.35 V peak, no noise.
+
+    With settlings > 1 the record is run again after 3, 6, ... more settling cycles, because a
+    1024-point record's SNDR depends on the loop's state where it starts by a few dB.
+    """
     amplitude_dbfs = 20 * math.log10(NOMINAL_FULL_SCALE_V / 2 / params["full_scale_v"])
-    record = performance.sine_record(params, speed, TRIM_RESET, amplitude_dbfs=amplitude_dbfs,
-                                     points=RAW_POINTS, noise=False, settle=RAW_SETTLE,
-                                     signal=RAW_SIGNAL_BIN)
-    show("sndr_raw_db", record.sndr_db(corrected=False))
+    figures = []
+    for index in range(settlings):
+        record = performance.sine_record(params, speed, trim, amplitude_dbfs=amplitude_dbfs,
+                                         points=RAW_POINTS, noise=False, settle=RAW_SETTLE + 3 * index,
+                                         signal=RAW_SIGNAL_BIN)
+        figures.append(record.sndr_db(corrected=False))
+    show("sndr_raw_db", figures[0])
+    if settlings > 1:
+        show("sndr_raw_lowest_db", min(figures))
+        show("sndr_raw_highest_db", max(figures))
+        show("sndr_raw_mean_db", -10 * math.log10(np.mean([10 ** (-value / 10) for value in figures])),
+             f"(noise-to-signal mean over {settlings} settling lengths)")
 
 
 def main(arguments=None):
@@ -191,16 +203,20 @@ def main(arguments=None):
     parser.add_argument("--speed", type=int, choices=(0, 1), default=1, help="for --dc and --raw-record")
     parser.add_argument("--count", type=int, default=128, help="cycles averaged for --dc")
     parser.add_argument("--raw-record", action="store_true", help="SNDR of the transistor sine bench's record")
+    parser.add_argument("--trim", type=int, default=TRIM_RESET, help="trim code for --raw-record")
+    parser.add_argument("--settlings", type=int, default=1, help="settling lengths for --raw-record")
     options = parser.parse_args(arguments)
     if options.points < 8192 or options.count < 1:
         parser.error("--points must be at least 8192 and --count at least 1")
+    if options.settlings < 1 or not 0 <= options.trim <= 7:
+        parser.error("--settlings must be at least 1 and --trim 0 to 7")
 
     try:
         params = load(options.params)
         if options.dc is not None:
             dc_report(params, options.dc, options.speed, options.count)
         elif options.raw_record:
-            raw_record_report(params, options.speed)
+            raw_record_report(params, options.speed, options.trim, options.settlings)
         else:
             full_report(params, options.points, options.seed)
     except ParameterError as error:

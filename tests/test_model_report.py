@@ -122,6 +122,28 @@ def test_raw_record_of_the_ideal_loop(capsys):
     assert 55 < found[0][1] < 66
 
 
+def test_raw_record_over_settling_lengths(capsys):
+    assert report.main([str(NOMINAL), "--raw-record", "--settlings", "4", "--trim", "3"]) == 0
+    found = {name: value for name, value, _ in figures(capsys.readouterr().out)}
+    assert list(found) == ["sndr_raw_db", "sndr_raw_lowest_db", "sndr_raw_highest_db", "sndr_raw_mean_db"]
+    assert found["sndr_raw_lowest_db"] <= found["sndr_raw_mean_db"] <= found["sndr_raw_highest_db"]
+    assert found["sndr_raw_lowest_db"] <= found["sndr_raw_db"] <= found["sndr_raw_highest_db"]
+
+
+def test_raw_record_trim_moves_the_figure(capsys):
+    assert report.main([str(NOMINAL), "--raw-record", "--trim", "0"]) == 0
+    low = figures(capsys.readouterr().out)[0][1]
+    assert report.main([str(NOMINAL), "--raw-record", "--trim", "3"]) == 0
+    nominal = figures(capsys.readouterr().out)[0][1]
+    assert low != nominal
+
+
+@pytest.mark.parametrize("arguments", [["--settlings", "0"], ["--trim", "8"], ["--trim", "-1"]])
+def test_raw_record_options_out_of_range_fail(arguments):
+    with pytest.raises(SystemExit):
+        report.main([str(NOMINAL), "--raw-record", *arguments])
+
+
 def test_missing_and_garbled_files_fail(capsys, tmp_path):
     assert report.main([str(tmp_path / "absent.json")]) == 2
     assert "cannot read" in capsys.readouterr().err

@@ -114,7 +114,8 @@ has no reset synchroniser (`doc/design_review.rst`, row G).
 The spectrum above is the `sine` run at tt of the CI run (extracted DAC core, 1024 points, Hann
 window), drawn by `tools/plot_spectrum.py`. The model, run on the same record (raw code, no noise,
 `python3 -m model.report PARAMS --raw-record` with the tt parameters of the model bench), gives
-58.24 dB against the transistors' 56.71 dB; the cause of the 1.5 dB is not known yet.
+58.24 dB against the transistors' 56.71 dB. Over eight settling lengths the model's record gives
+55.5 to 60.3 dB (`make model-sine`), so the 1.5 dB lies within the scatter of a 1024-point record.
 
 ### Records outside CI
 
@@ -144,7 +145,11 @@ repeated after a supply change of more than 240 mV.
 | slow_hot_hv | 0 | 53.45 dB | -76.22 dBFS | 53.36 dB | -2.64 dB |
 | fast_cold_lv | 6 | 60.98 dB | -79.25 dBFS | 60.73 dB | +4.73 dB |
 
-The two slow corners miss 56 dB. The cause is not analysed yet; it stays in `signoff/pending`.
+The two slow corners miss 56 dB. The model run on the same records (`make model-sine`, raw code,
+no noise) gives 54.19 dB at slow_hot and 53.67 dB at slow_hot_hv, and 52.3 to 60.8 dB over eight
+settling lengths, so model and transistors agree. The cause is k2, which the C1 trim does not hold:
+it runs at 0.70 to 0.78 at the slow corners, where R and C are both high (doc/notes/corner-sines-slow-corners.rst).
+A second tuning step for C2 would fix it and is not built, so the item stays in `signoff/pending`.
 
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
@@ -179,6 +184,9 @@ the tuning and the weight calibration exactly as the RTL does, then corrects the
   parameters, and prints whether the model's SNDR after tuning and calibration reaches 54 dB.
 - `make model-box` sweeps the model over the whole R, C, VDD and temperature box, with the supply
   moved after tuning and the 5 MHz tuning ramp swept in k1 and start phase (`doc/model_box.rst`).
+- `make model-sine` runs the model bench at a corner (CORNER, default tt) and then the model on the
+  transistor sine bench's own record at a trim code (TRIM, default 3), over eight settling lengths,
+  beside the transistor's figure from a sine run folder (SINE_RUN, default the CI run's).
 
 Every model figure that includes noise says so, because ngspice's devices are silent in transient
 and the noise is a `.noise` estimate at a static DAC code.
@@ -211,7 +219,8 @@ sign-off, `make plots` redraws the spectrum from the last `make sine` and the yi
 `build/records/`: `make sine-5m` (the sine record at 5 MHz and tt), `make corner-sines` (tuned
 sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise estimate) and
 `make crossed` (block benches at the crossed corners). `make model-box` runs the model over the
-whole box into `build/model_box/` and rewrites `doc/model_box.rst`.
+whole box into `build/model_box/` and rewrites `doc/model_box.rst`, and `make model-sine` compares
+the model with a transistor sine record.
 
 ## Run time
 
