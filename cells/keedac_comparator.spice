@@ -12,7 +12,8 @@ xrb5 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb6 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb7 rb7 nbias VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xmbias nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtail ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.4 pd=25.2 ps=37.7 $ 22 uA at tt, saturated with 0.13 V at slow_cold
+xmtailp ptailp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=12.6 ps=25.2
+xmtailn ptailn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=12.6 ps=25.2
 
 * PREAMPLIFIER
 * The reference is subtracted here, continuously, so the StrongARM's kickback never reaches the
@@ -21,10 +22,10 @@ xmtail ptail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.4
 * Regular nfets match better than lvt (3.4 against 5.5 mV um), and at gm/ID 21 (0.35 uA/um) they
 * leave the tail enough headroom at mid-rail. The four devices are equal, which keeps the outer
 * thresholds on the ladder.
-xmpip can INP ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xmpin cap INN ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xmprn can REFN ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xmprp cap REFP ptail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmpip can INP ptailp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmpin cap INN ptailn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmprn can REFN ptailn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+xmprp cap REFP ptailp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
 * Cascodes keep the Miller capacitance of the wide pairs off the summer.
 xmcn pan rb3 can VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp pap rb3 cap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,7 +78,8 @@ xmbp2 QB Q bs VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.9
 * WIRING
 cwnbias nbias VSS 2f
 cwrb3 rb3 VSS 1f
-cwptail ptail VSS 3f
+cwptailp ptailp VSS 2f
+cwptailn ptailn VSS 2f
 cwcan can VSS 1f
 cwcap cap VSS 1f
 cwpap pap VSS 2f
