@@ -1,8 +1,8 @@
 .subckt keedac_comparator VDD VSS CLK INP INN REFP REFN Q QB
 
 * PREAMPLIFIER BIAS
-* 590k into a diode sets about 1.8 uA at tt, and the tail mirrors it twelve times. The tap
-* after three segments biases the cascodes about 0.45 V below VDD.
+* 590k into a diode sets about 1.8 uA at tt, and each of the two tails mirrors it six times. The
+* tap after three segments biases the cascodes about 0.45 V below VDD.
 xrb0 VDD rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -12,16 +12,21 @@ xrb5 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb6 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrb7 rb7 nbias VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xmbias nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtailp ptailp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=12.6 ps=25.2
+xmtailp ptailp nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=12.6 ps=25.2 $ 11 uA at tt
 xmtailn ptailn nbias VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=12.6 ps=25.2
 
 * PREAMPLIFIER
 * The reference is subtracted here, continuously, so the StrongARM's kickback never reaches the
 * summer or the ladder taps. Left branch carries INP and REFN, right branch INN and REFP, so pap
 * rises above pan when (INP - INN) > (REFP - REFN).
-* Regular nfets match better than lvt (3.4 against 5.5 mV um), and at gm/ID 21 (0.35 uA/um) they
-* leave the tail enough headroom at mid-rail. The four devices are equal, which keeps the outer
-* thresholds on the ladder.
+* INP is paired with REFP and INN with REFN, each pair on a tail of its own. The two pairs balance
+* together exactly where INP - REFP = INN - REFN, whatever the common modes of the summer and the
+* ladder, and every comparator's pairs sit balanced at its threshold, so the outer comparators
+* match as well as the middle one.
+* The reference devices have four times the area at the same W/L and do not load the summer. The
+* difference between the two sizes is the same in both pairs and drops out of the threshold.
+* Regular nfets match better than lvt (3.4 against 5.5 mV um) and leave the tails headroom at
+* mid-rail.
 xmpip can INP ptailp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
 xmpin cap INN ptailn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
 xmprn can REFN ptailn VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
@@ -29,7 +34,7 @@ xmprp cap REFP ptailp VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 
 * Cascodes keep the Miller capacitance of the wide pairs off the summer.
 xmcn pan rb3 can VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcp pap rb3 cap VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 42k loads: gain of 5 at tt and 4 at slow_hot, output pole near 0.7 ns
+* 42k loads: gain of 4.7 at tt and 3.7 at slow_hot, group delay about 1.1 ns
 xrploadn VDD pan VSS sky130_fd_pr__res_high_po w=0.69 l=88
 xrploadp VDD pap VSS sky130_fd_pr__res_high_po w=0.69 l=88
 
@@ -39,8 +44,8 @@ xmt tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * INPUT PAIR
 * The preamplifier's gain divides the offset of this pair and of the latch.
-xmip dp pap tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmin dn pan tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xmip dp pap tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+xmin dn pan tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * LATCH
 xmln sn rn dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
