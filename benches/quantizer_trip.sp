@@ -18,8 +18,7 @@ rclk clkin clk 100
 * -4 LSB, plus the step that the control block sets at each falling clock edge after that.
 * The common mode follows the ladder's VCM, as the integrators' outputs do through their
 * common-mode loops. The comparators' kickback moves the ladder's common mode by about 1 mV with
-* the input's history, and the thresholds move with any difference between the common modes of the
-* signal and the reference (doc/notes/tuning-quantizer-threshold-common-mode.rst).
+* the input's history.
 vramp ramp 0 pwl(0 {-vdd/10} 180n {vdd/10} 360n {-vdd/10})
 vstep vd ramp 0
 bsp sp 0 v = v(vcm) + v(vd) / 2

@@ -16,9 +16,10 @@ comparator decides high. Its offset is the trip point minus the difference of it
 
 The source's common mode follows the ladder's VCM, as the integrators' outputs do through their
 common-mode loops. The comparators' kickback moves the ladder's common mode by about 1 mV with the
-input's history, and each threshold moves with the difference between the common modes of signal
-and reference (doc/notes/tuning-quantizer-threshold-common-mode.rst). With the source held at VDD/2
-instead, the trips moved by up to 0.3 mV with the order of the visits.
+input's history. The second comparator design moved each threshold by about 2% a millivolt of
+difference between the common modes of signal and reference, and with the source held at VDD/2 its
+trips moved by up to 0.3 mV with the order of the visits. The present design moves them by less
+than 0.1% a millivolt (doc/notes/comparator-offset-attempt-3.rst).
 
 The run has four parts:
 
@@ -86,13 +87,14 @@ at OTA 2's input read +1.000 mV.
 Figures
 -------
 
-Sigma over 30 samples (``signoff sim ... --samples 30``, schematic). The quantizer's figures and the
-comparator's history are in doc/notes/comparator-offset-attempt-2.rst.
+Sigma over 30 samples (``signoff sim ... --samples 30``, schematic). The quantizer's figures come
+from the third comparator design, and its history is in doc/notes/comparator-offset-attempt-3.rst
+and the notes before it.
 
 =====================  =========  ========
 Figure (mV)            slow_cold  slow_hot
 =====================  =========  ========
-offset_mv              3.50       3.52
+offset_mv              2.16       2.21
 ota1_offset_mv         2.21       2.12
 ota2_offset_mv         2.55       2.48
 input_offset_mv        3.31       3.26
