@@ -132,8 +132,8 @@ a gain error of up to 0.25% that comes from the two device sizes. Behind the clo
 Cost
 ----
 
-quantizer_trip took 410 CPU s for its 60 draws (6.8 s a draw), and comparator about 15 CPU minutes
-for its 10 draws. Neither bench changed.
+quantizer_trip took 410 CPU s for its 60 draws (6.8 s a draw), and comparator 961 CPU s for its 10
+draws. Neither bench changed.
 
 Not done
 --------
