@@ -34,17 +34,17 @@ currents in all four devices. A systematic difference between the signal and the
 is the same in both pairs and drops out of the threshold, so the reference devices, which the summer
 does not see, can be made larger at the same W/L.
 
-================  ==============================  ==============================================
-Part              Second design                   Third design
-================  ==============================  ==============================================
-pairing           INP, INN, REFP, REFN on one     INP with REFP, INN with REFN, a tail each
-                  tail
-tail              nfet mirror, 48/1, 22 uA        two nfet mirrors, 24/1, 11 uA each
-signal devices    16/0.5, two fingers             unchanged
-reference devices 16/0.5, two fingers             32/1, four fingers
-StrongARM pair    4/0.3                           8/0.3, two fingers
-loads, cascodes   42k, 2/0.15                     unchanged
-================  ==============================  ==============================================
+==================  ==============================  ==============================================
+Part                Second design                   Third design
+==================  ==============================  ==============================================
+pairing             INP, INN, REFP, REFN on one     INP with REFP, INN with REFN, a tail each
+                    tail
+tail                nfet mirror, 48/1, 22 uA        two nfet mirrors, 24/1, 11 uA each
+signal devices      16/0.5, two fingers             unchanged
+reference devices   16/0.5, two fingers             32/1, four fingers
+StrongARM pair      4/0.3                           8/0.3, two fingers
+loads, cascodes     42k, 2/0.15                     unchanged
+==================  ==============================  ==============================================
 
 The ports of keedac_comparator and keedac_quantizer are unchanged, so no bench or the modulator
 needed a change. The comparator bench already measures the middle comparator inside the quantizer.
@@ -62,9 +62,9 @@ Results
 Schematic, ``signoff sim`` runs under build/attempt3/ (third design) and build/a3/ (second design,
 from a worktree of the previous commit). The second design's offsets are the CI run's.
 
-=======================================================  ==============  ==============  =============================
+=======================================================  ==============  ==============  ==================================
 Figure                                                   Second design   Third design    Run folder (third design)
-=======================================================  ==============  ==============  =============================
+=======================================================  ==============  ==============  ==================================
 comparator_offset, middle, 10 samples, tt                3.60 mV         2.66 mV         build/attempt3/comparator
 quantizer_offset, 30 samples, slow_cold                  3.50 mV         2.16 mV         build/attempt3/quantizer_trip
 quantizer_offset, 30 samples, slow_hot                   3.52 mV         2.21 mV         build/attempt3/quantizer_trip
@@ -77,7 +77,7 @@ quantizer supply power, tt (ladder included)             403.9 uW        410.9 u
 summer_step tau_ns, tt                                   2.315 ns        1.855 ns        build/attempt3/summer_step
 summer_step tau_ns, slow_hot_hv                          2.644 ns        2.120 ns        build/attempt3/summer_step
 summer_step settled_pct, slow_hot_hv                     99.999%         100%            build/attempt3/summer_step
-=======================================================  ==============  ==============  =============================
+=======================================================  ==============  ==============  ==================================
 
 The three steps were run one after the other (slow corners, 30 samples, build/a3/tails_qt,
 build/a3/ref32_qt and build/attempt3/quantizer_trip; comparator at tt, build/a3/tails_cmp):
