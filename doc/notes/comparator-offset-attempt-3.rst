@@ -29,10 +29,10 @@ Change
 INP is now paired with REFP and INN with REFN, each pair on its own mirrored tail of 11 uA. The
 drains cross as before (INP and REFN on one branch, INN and REFP on the other). The two pairs
 together balance where INP - REFP = INN - REFN, that is at (INP - INN) = (REFP - REFN) for any
-common mode of either side, and at its threshold each comparator's pairs sit balanced with equal
-currents in all four devices. A systematic difference between the signal and the reference devices
-is the same in both pairs and drops out of the threshold, so the reference devices, which the summer
-does not see, can be made larger at the same W/L.
+common mode of either side, and at its threshold each comparator's pairs sit balanced with about
+equal currents in all four devices. A systematic difference between the signal and the reference
+devices is the same in both pairs and drops out of the threshold (to within 0.3%, below), so the
+reference devices, which the summer does not see, can be made larger at the same W/L.
 
 ==================  ==============================  ==============================================
 Part                Second design                   Third design
