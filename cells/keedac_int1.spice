@@ -74,23 +74,25 @@ xmtrim32pp bankp tb2 t32p VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as
 xc3trim2p t32p OUTN sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55
 cc3trim2pbottom OUTN VSS 8.64f
 * C1 P SIDE, TUNING CAPACITOR
-* Twelve units of the same perimeter-to-area ratio as the code-3 banks, so that 4x plus 12x stays
-* exactly 16x at every corner. Gates on both plates leave no bottom plate on the output outside tuning.
+* Twelve units of the same shape, drawn 4.9% above three times the code-3 banks: at the drawn 3x the
+* SPEED low tuning ramp ran 3.86 times faster than the loop's at every corner instead of 4 (model
+* bench, tune_c_ratio_5m), and the tuning chose codes up to one step high. Gates on both plates
+* leave no bottom plate on the output outside tuning.
 xmtunevpn VGP TUNE tunevp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt transmission gates; their resistance only shifts the ramp, not its slope
 xmtunevpp VGP tuneb tunevp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xctunep0 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep1 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep2 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep3 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep4 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep5 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep6 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep7 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep8 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep9 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep10 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunep11 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-cctunepbottom tuneop VSS 143f
+xctunep0 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep1 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep2 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep3 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep4 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep5 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep6 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep7 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep8 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep9 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep10 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunep11 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+cctunepbottom tuneop VSS 150f
 xmtuneopn tuneop TUNE OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtuneopp tuneop tuneb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * RESET P SIDE
@@ -135,19 +137,19 @@ cc3trim2nbottom OUTP VSS 8.64f
 * C1 N SIDE, TUNING CAPACITOR
 xmtunevnn VGN TUNE tunevn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtunevnp VGN tuneb tunevn VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xctunen0 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen1 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen2 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen3 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen4 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen5 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen6 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen7 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen8 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen9 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen10 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-xctunen11 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=20.80 l=14.17
-cctunenbottom tuneon VSS 143f
+xctunen0 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen1 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen2 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen3 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen4 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen5 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen6 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen7 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen8 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen9 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen10 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+xctunen11 tunevn tuneon sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51
+cctunenbottom tuneon VSS 150f
 xmtuneonn tuneon TUNE OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtuneonp tuneon tuneb OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * RESET N SIDE

@@ -43,16 +43,22 @@ switching on the falling edge and odd levels, the sampled ramp only ever lands o
 the clock. We added the tuning capacitor instead, which makes the speed low tuning the speed high
 one in every detail.
 
-The tuning capacitor is twelve units of 20.80 x 14.17 um per side, 3537 um2 in all. Their
-perimeter-to-area ratio equals that of the two banks at code 3, so the kit's area and perimeter
-coefficients give a ratio of 4.000 at the typical, high and low capacitor corners (worked from
-the kit's capacitor model, not simulated). The 1x and 3x banks have different shapes, and their
-ratio moves from 3.98 to 4.02 over the same corners, which the SPEED high tuning takes as a k1
-error of up to 0.6%. The tuning capacitor is not trimmed, so the logic works out its limits from
-TRIM_RESET (logic.rst).
+The tuning capacitor is twelve units of 21.30 x 14.51 um per side, 3709 um2 in all. Drawn at
+exactly three times the two banks at code 3 (twelve units of 20.80 x 14.17 um, the same
+perimeter-to-area ratio as the banks), the kit's capacitor model gives a ratio of 4.000 at every
+capacitor corner, but the model bench measured 3.84 to 3.88 in circuit at the five corners
+(tune_c_ratio_5m, the k1 of the plain ramp over that of the tuning ramp), and the SPEED low tuning
+chose a code one step high at slow_cold. The units were widened by 4.9% in area, after which the
+model bench read 3.98 to 4.01 (signoff sim at the five corners, schematic). The cause of the
+missing 3.5% is not found: the capacitances alone do not give it. At SPEED high the 1x and 3x banks measure 3.88 to 3.92
+against the 4 that the logic assumes, which the SPEED high tuning takes as a k1 about 2.5% high. The
+3x bank is part of the operating capacitance at SPEED low, so widening it as well moved the SPEED
+low k1 down by 2.6% and left slow_hot_hv at SPEED low below the trim range (code 0, 5.96% low, a
+scratch tuning run), and it was not kept. The tuning capacitor is not trimmed, so the logic works
+out its limits from TRIM_RESET (logic.rst).
 
 Both plates of the tuning capacitor have a transmission gate (8 um nfet_01v8_lvt and 8 um
-pfet_01v8_lvt), so that outside tuning its 143 fF of bottom plate hangs on neither the output
+pfet_01v8_lvt), so that outside tuning its 150 fF of bottom plate hangs on neither the output
 nor the virtual ground. The two gates in series are about 7 kOhm at slow_cold; they shift the ramp
 by a few millivolts but do not change its slope. With both banks or the tuning capacitor connected,
 a copy of int1_loop with BANK_N low at SPEED high and TUNE high at SPEED low, run outside the bench

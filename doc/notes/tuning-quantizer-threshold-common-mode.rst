@@ -59,3 +59,53 @@ of the remaining common-mode difference predicts. The comparators still move the
 about 2.5% a millivolt, so the next step is to hold the summer's common mode on the ladder's VCM by
 a slow servo that senses the midpoint of the summer's shunt and sets the OTAs' common-mode
 reference, or a comparator whose pairs do not share a tail.
+
+Third attempt: thresholds that ignore the common mode
+-----------------------------------------------------
+
+The comparator's preamplifier now pairs each summer input with one ladder tap on a tail of its own
+(doc/notes/comparator-offset-attempt-3.rst), so the pairs balance where INP - REFP equals INN - REFN
+whatever either common mode is. A DC sweep of the quantizer alone, with the input's common mode 5 mV
+above VCM, moves the outer thresholds by at most 0.06% a millivolt (was 1.3 to 2.4%). The tuning
+bench at every corner and both speeds (signoff sim, build/tuning_a3) then read the SPEED high points
+below, and SPEED low at slow_cold 5.10% (code 3).
+
+At SPEED low the remaining error is the tuning capacitance. The model bench measures the k1 of the
+plain ramp over that of the tuning ramp (``tune_c_ratio``) at 3.84 to 3.88 at SPEED low and 3.88 to
+3.92 at SPEED high, where the logic's limits assume 4, so the tuning takes k1 as about 3% high and
+leans to the larger capacitor. We widened the twelve units of the tuning capacitor by 4.9% in area
+(doc/design/integrators.rst), which brings the SPEED low ratio to 3.98 to 4.01, and ran the SPEED
+low points again (build/tuning_ratio2 of a scratch clone with that change):
+
+===============  =====  ====  =====  =========
+corner           speed  code  k1     error (%)
+===============  =====  ====  =====  =========
+tt               1      3     2.029  1.5
+tt               0      3     2.003  2.8
+slow_cold        1      3     1.961  4.8
+slow_cold        0      2     2.078  0.8
+slow_hot         1      3     1.984  3.7
+slow_hot         0      3     1.973  4.2
+slow_hot_hv      1      0     2.006  2.6
+slow_hot_hv      0      0     1.984  3.7
+fast_cold_lv     1      7     2.056  0.2
+fast_cold_lv     0      7     2.022  1.8
+===============  =====  ====  =====  =========
+
+Every point is within 5%, the worst 4.8% at slow_cold SPEED high. What was tried and not kept:
+
+- A slow servo that held the summer's common mode within 0.09 mV of VCM through integrator 2's
+  reference gave the same codes as the new comparator alone, so it is not needed. It showed that
+  integrator 2, held in reset, latches with its outputs at VSS when its reference falls below 0.44 to
+  0.55 V, which the servo caused at power-up in one of 30 mismatch samples. With the ladder's VCM as
+  its reference this cannot happen.
+- Widening the 3x bank as well brings the SPEED high ratio to 4.0, but the bank is part of the
+  operating capacitance at SPEED low, whose k1 then fell by 2.6%: slow_hot_hv at SPEED low ran out of
+  trim range (code 0, 5.96%), and tt at SPEED low chose code 3 at 5.10%.
+- Scaling the logic's limits by the measured ratios (0.974 and 0.964) instead: the logic bench's
+  sweep of the untrimmed k1 from 0.82 to 1.25 then left up to 5.0% at SPEED high and 5.5% at SPEED
+  low, against 3.98% with the limits for a ratio of 4, because the crossing sum moves in steps of
+  one to three counts and the limits fall differently on them. The logic was left as it is.
+
+The SPEED high tuning keeps its bias of about 2.5%, which the 6% steps and the fit's resolution
+leave within the 5% at every corner in these runs.
