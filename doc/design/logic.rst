@@ -103,36 +103,34 @@ that code in its normal configuration, with the summer and the ladder and a stat
 tuning_post.py takes k1 from the summer's ramp against the ladder's threshold step (row
 ``tuning_k1``, at most 5%). The two circuits are kept in separate decks because an unpowered copy
 of integrator 1 beside the modulator made a run 1.7 to 1.8 times as long. We ran the bench at every
-corner and both speeds on the design with the redrawn OTA mirrors (extracted DAC core, ``signoff
-sim`` into build/, one run each, before the two decks were split):
+corner and both speeds on the design with the two-tail comparator preamplifier (``signoff sim``
+into build/, doc/notes/tuning-quantizer-threshold-common-mode.rst). The SPEED low points are from a
+second run after the tuning capacitor was widened, which takes no part at SPEED high:
 
-============  =====  ====  =====  ==========  ==============  ==============
-corner        speed  code  k1     error (%)   summer CM (mV)  tuning cycles
-============  =====  ====  =====  ==========  ==============  ==============
-tt            1      3     2.029  1.5         -1.8            103
-tt            0      3     2.003  2.8         -3.8            104
-slow_cold     1      3     1.961  4.8         +0.6            102
-slow_cold     0      2     2.078  0.9         -2.1            105
-slow_hot      1      4     1.878  8.8         +2.5            99
-slow_hot      0      3     1.973  4.2         0.0             101
-slow_hot_hv   1      0     2.006  2.6         +0.5            113
-slow_hot_hv   0      0     1.984  3.7         -1.5            116
-fast_cold_lv  1      6     2.154  4.6         -4.5            94
-fast_cold_lv  0      5     2.228  8.1         -6.4            95
-============  =====  ====  =====  ==========  ==============  ==============
+============  =====  ====  =====  ==========
+corner        speed  code  k1     error (%)
+============  =====  ====  =====  ==========
+tt            1      3     2.029  1.5
+tt            0      3     2.003  2.8
+slow_cold     1      3     1.961  4.8
+slow_cold     0      2     2.078  0.8
+slow_hot      1      3     1.984  3.7
+slow_hot      0      3     1.973  4.2
+slow_hot_hv   1      0     2.006  2.6
+slow_hot_hv   0      0     1.984  3.7
+fast_cold_lv  1      7     2.056  0.2
+fast_cold_lv  0      7     2.022  1.8
+============  =====  ====  =====  ==========
 
-The row holds at eight of the ten points. At slow_hot (SPEED high) and fast_cold_lv (SPEED low) the
-code is one step off, in the direction of the remaining difference between the summer's common mode
-and the ladder's. The comparators move their thresholds by about 2.5% a millivolt of it
-(doc/notes/tuning-quantizer-threshold-common-mode.rst). Integrator 1 peaked at 0.37 to 0.48 V
-during tuning.
+The row holds at every point. The comparators no longer move their thresholds with the summer's
+common mode (at most 0.06% a millivolt). At SPEED high the 3x bank gives a tuning ratio of 3.88 to
+3.92 in circuit against the 4 that the limits assume, which leans the tuning to the larger
+capacitor by about 2.5%. Integrator 1 peaked at 0.39 to 0.48 V during tuning.
 
 The model runs the same tuning on the parameters that the model bench extracts at each corner
-(``signoff sim`` of the model bench on the same design, 20 MHz / 5 MHz): tt 3/3, slow_cold 3/4,
-slow_hot 4/4, slow_hot_hv 0/0 and fast_cold_lv 6/6. The transistors chose the same code at seven of
-the ten points and a code one step away at the other three (slow_cold, slow_hot and fast_cold_lv at
-SPEED low). The model's trip points come from a deck run at the summer's common mode in a static
-loop, while the transistor ramp sees the common mode of the ramp itself.
+(``signoff sim`` of the model bench on the same design, 20 MHz / 5 MHz): tt 3/3, slow_cold 3/3,
+slow_hot 3/3, slow_hot_hv 0/0 and fast_cold_lv 7/7. The transistors chose the same code at nine of
+the ten points and a code one step lower at slow_cold at SPEED low.
 
 Calibration
 -----------
