@@ -17,7 +17,7 @@ module keedac_cal #(
   output logic               cal_seg,
   output logic               tune_active,  // DAC word taken from the tuning ramp
   output logic               tune_up,      // ramp level -1 (code 3), else +1 (code 4)
-  output logic               tune_banks,   // tuning capacitors of integrator 1 connected
+  output logic               tune_banks,   // tuning capacitance of integrator 1 connected
   output logic               hold_int1,
   output logic               hold_int2,
   output logic        [2:0]  trim,
@@ -216,9 +216,8 @@ module keedac_cal #(
                   phase <= RAMP_RESET;
                   ramp  <= 1'b1;
                 end else begin
-                  phase      <= RAMP_FINISH;
-                  trim       <= chosen;
-                  tune_banks <= 1'b0;
+                  phase <= RAMP_FINISH;
+                  trim  <= chosen;
                 end
               end else if (ramp_timer == 7'(RAMP_LIMIT)) begin
                 phase      <= RAMP_FINISH;
@@ -231,8 +230,9 @@ module keedac_cal #(
                 ramp_timer <= ramp_timer + 1'b1;
             end
 
-            // Integrator 1 is held while the banks open, then both integrators
-            // are released into step A, or the sequence ends after a time-out.
+            // Integrator 1 is held after the ramp, then both integrators are released into
+            // step A, or the sequence ends after a time-out. The tuning capacitance stays
+            // connected through the weight steps, where it cuts integrator 1's swing.
             default:
               if (ramp_timer == 7'(RESET_CYCLES - 1)) begin
                 hold_early <= 1'b0;
@@ -271,11 +271,12 @@ module keedac_cal #(
                 state   <= STEP_C;
               end
               default: begin
-                weight1  <= weight_of(count_a, count_b);
-                weight0  <= weight_of(count_b, ones_next);
-                state    <= IDLE;
-                cal_busy <= 1'b0;
-                cal_seg  <= 1'b0;
+                weight1    <= weight_of(count_a, count_b);
+                weight0    <= weight_of(count_b, ones_next);
+                state      <= IDLE;
+                cal_busy   <= 1'b0;
+                cal_seg    <= 1'b0;
+                tune_banks <= 1'b0;
               end
             endcase
           end

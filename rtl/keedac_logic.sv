@@ -85,7 +85,7 @@ module keedac_logic #(
 
   // INTEGRATOR CONTROLS
   // bank_n is low for the 3x bank of C1: always at SPEED low, and during tuning
-  // at SPEED high. The tuning capacitor is used at SPEED low only.
+  // and the weight steps at SPEED high. The tuning capacitor is used at SPEED low only.
   assign rst_int1 = !rst_n || hold_int1;
   assign rst_int2 = !rst_n || hold_int2;
   assign bank_n   = speed && !tune_banks;

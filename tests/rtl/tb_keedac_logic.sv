@@ -111,12 +111,14 @@ module keedac_reference #(
       crossing[ramp][k] = -1;
   endtask
 
+  // After a time-out the tuning capacitance is disconnected at once, otherwise at the end of step C.
   task automatic finish(input bit failed);
     segment = FINISH;
     segment_edges = 0;
     aborted = failed;
     going_up = 0;
-    banks = 0;
+    if (failed)
+      banks = 0;
     hold_first = 1;
     hold_second = 1;
   endtask
@@ -240,6 +242,7 @@ module keedac_reference #(
           weight1  = (counts[0] - counts[1]) * (1 << (14 - LOG2N));
           weight0  = (counts[1] - counts[2]) * (1 << (14 - LOG2N));
           cal_busy = 0;
+          banks    = 0;
         end
       end else if (seen[1] && !seen[2]) begin
         cal_busy = 1;
@@ -563,7 +566,8 @@ module tb_keedac_logic;
   endtask
 
   // Tuning of a ramp whose untrimmed k1 is ratio x 2.06: the code worked by hand,
-  // and k1 after the trim within 5% of nominal. The weight steps follow.
+  // and k1 after the trim within 5% of nominal. The weight steps follow on the
+  // tuning capacitance, which is disconnected after them.
   task automatic tuning_case(input int dut, input real ratio, input int expected);
     real k1_error;
     owner = dut;
@@ -577,10 +581,12 @@ module tb_keedac_logic;
     check(trim[dut] === 3'(expected) && busy[dut] === 1,
           $sformatf("dut %0d speed %0d ratio %.2f: code %0d (sum %0d), expected %0d", dut, speed,
                     ratio, trim[dut], dut == SHORT ? short_ref.sum : low_reset_ref.sum, expected));
+    check(bank_n[dut] === 0 && tune_cap[dut] === !speed, "tuning capacitance not kept for the weight steps");
     check(k1_error < 0.05 && k1_error > -0.05,
           $sformatf("k1 after tuning off by %.1f%%", 100 * k1_error));
     wait_calibration(dut);
     check(trim[dut] === 3'(expected), "trim changed by the weight steps");
+    check(bank_n[dut] === speed && tune_cap[dut] === 0, "tuning capacitance still connected after the weight steps");
     check(w1_ref[dut] == 8192 && w0_ref[dut] == 4096, "weights after tuning");
     run_cycles(20);
   endtask
