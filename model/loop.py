@@ -43,10 +43,11 @@ def dac_level(code, weights):
 class Loop:
     """The continuous-time loop of one parameter set, speed, trim code and mode.
 
-    Mode "normal" is the converting loop, "tune" the tuning ramp (integrator 2 held, C1 enlarged by
-    tune_c_ratio, DC weights) and "cal" the weight calibration (k2 cut to k2_cal). The sampling edge
-    is at t = 0 of each period, the DAC level and the direct path change at T/2 + excess_delay_s,
-    and the input is linear between its samples at the sampling edges.
+    Mode "normal" is the converting loop, "tune" the tuning ramp (integrator 2 held, C1 enlarged to
+    the tuning capacitance, DC weights) and "cal" the weight calibration (the tuning capacitance
+    kept, k2 cut to k2_cal). The sampling edge is at t = 0 of each period, the DAC level and the
+    direct path change at T/2 + excess_delay_s, and the input is linear between its samples at the
+    sampling edges.
     """
 
     def __init__(self, params, speed, trim, mode="normal"):
@@ -63,11 +64,16 @@ class Loop:
 
         # LOOP COEFFICIENTS
         # k1 follows 1/C1. Integrator 2 integrates integrator 1's output voltage, so its path
-        # scales with the trim as well. k2 and k2_cal are given at code 3.
+        # scales with C1 as well. k2, k2_cal and tune_c_ratio are given at code 3. At SPEED high
+        # the tuning capacitance is the 3x bank, which carries the trim; at SPEED low it is the
+        # untrimmed tuning capacitor added to the trimmed 4x.
         trim_scale = block["k1"][trim] / block["k1"][TRIM_NOMINAL]
-        c1_ratio = block["tune_c_ratio"] if mode == "tune" else 1.0
+        c1_ratio = 1.0
+        if mode != "normal":
+            tune_ratio = block["tune_c_ratio"]
+            c1_ratio = tune_ratio if speed == 1 else 1 + (tune_ratio - 1) * trim_scale
         self.k1 = block["k1"][trim] / c1_ratio
-        self.k2 = (block["k2_cal"] if mode == "cal" else block["k2"]) * trim_scale
+        self.k2 = (block["k2_cal"] if mode == "cal" else block["k2"]) * trim_scale / c1_ratio
         self.k0 = block["k0"]
         self.tau1 = block["int1"]["tau_s"] / trim_scale * c1_ratio
         self.tau2 = block["int2"]["tau_s"] * (block["k2"] / block["k2_cal"] if mode == "cal" else 1.0)

@@ -76,7 +76,12 @@ def test_modes_set_the_coefficients():
     block = params["speeds"]["1"]
     assert Loop(params, 1, 3).k1 == pytest.approx(2.06)
     assert Loop(params, 1, 3, "tune").k1 == pytest.approx(2.06 / 4)
-    assert Loop(params, 1, 3, "cal").k2 == pytest.approx(0.25)
+    assert Loop(params, 1, 3, "cal").k1 == pytest.approx(2.06 / 4)
+    assert Loop(params, 1, 3, "cal").k2 == pytest.approx(0.25 / 4)
+    assert Loop(params, 0, 3, "cal").k1 == pytest.approx(2.06 / 4)
+    code7 = block["k1"][7] / 2.06
+    assert Loop(params, 1, 7, "cal").k1 == pytest.approx(2.06 * code7 / 4)
+    assert Loop(params, 0, 7, "cal").k1 == pytest.approx(2.06 * code7 / (1 + 3 * code7))
     assert Loop(params, 1, 0).k2 == pytest.approx(block["k1"][0] / 2.06)
 
 
