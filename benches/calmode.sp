@@ -5,7 +5,7 @@ Keedac calibration mode at zero input, short count
 * SEQUENCE
 * Edges at 10 ns + k x 50 ns. Reset ends at edge 8 and CAL_START rises at edge 12. The bench's
 * logic settles 32 cycles and counts 64 in each of steps A, B and C, after the tuning step,
-* so the steps run with the trim code that the tuning chooses at the corner.
+* so the steps run with the trim code that the tuning chooses at the corner, on the 1x and 3x banks.
 
 .param speed=1 period=50n
 
@@ -33,6 +33,8 @@ vrion rion 0 {vdd/2}
 .control
 set num_threads=1
 save v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(xdut.calcount) v(xdut.d2) v(xdut.vgp) v(xdut.vgn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(cal_busy) i(vriop)
+save v(xdut.xint1.t0p) v(xdut.xint1.t1p) v(xdut.xint1.t2p) v(xdut.xint1.bankp) v(xdut.xint1.t30p) v(xdut.xint1.t31p) v(xdut.xint1.t32p)
+save v(xdut.xint1.t0n) v(xdut.xint1.t1n) v(xdut.xint1.t2n) v(xdut.xint1.bankn) v(xdut.xint1.t30n) v(xdut.xint1.t31n) v(xdut.xint1.t32n)
 tran 1n 24u 0 2n
 
 * DC WEIGHTS
@@ -60,6 +62,19 @@ print dc_w1 dc_w0 int1_peak_v int2_peak_v busy_cycles trim_code
 
 * RECORD FOR THE CHARGE BALANCE
 * Integrator 1's capacitors, differential, across the capacitor: the OTA's own input swing drops out.
-let vcap = v(xdut.vgp) - v(xdut.o1n) - v(xdut.vgn) + v(xdut.o1p)
+* Each plate on the virtual-ground side is weighted by its capacitor (0.82 + 0.06 code in each bank,
+* the 3x bank three times the 1x) while its trim switch is closed. The 3x bank opens at the last
+* counted edge, half a cycle before the last counted pulse ends, and keeps its charge after that, so
+* it is counted throughout. The 1x bank's voltage alone would take the rest of that pulse as four
+* times its charge.
+let t0 = v(xdut.trim0) gt 0.9
+let t1 = v(xdut.trim1) gt 0.9
+let t2 = v(xdut.trim2) gt 0.9
+let plates = 4 * (0.82 + 0.06 * t0 + 0.12 * t1 + 0.24 * t2)
+let qp = 0.82 * v(xdut.vgp) + 0.06 * t0 * v(xdut.xint1.t0p) + 0.12 * t1 * v(xdut.xint1.t1p) + 0.24 * t2 * v(xdut.xint1.t2p)
+let qp = qp + 2.46 * v(xdut.xint1.bankp) + 0.18 * t0 * v(xdut.xint1.t30p) + 0.36 * t1 * v(xdut.xint1.t31p) + 0.72 * t2 * v(xdut.xint1.t32p)
+let qn = 0.82 * v(xdut.vgn) + 0.06 * t0 * v(xdut.xint1.t0n) + 0.12 * t1 * v(xdut.xint1.t1n) + 0.24 * t2 * v(xdut.xint1.t2n)
+let qn = qn + 2.46 * v(xdut.xint1.bankn) + 0.18 * t0 * v(xdut.xint1.t30n) + 0.36 * t1 * v(xdut.xint1.t31n) + 0.72 * t2 * v(xdut.xint1.t32n)
+let vcap = (qp - qn) / plates - v(xdut.o1n) + v(xdut.o1p)
 wrdata cal.txt v(xdut.calcount) v(xdut.d2) vcap
 .endc
