@@ -11,11 +11,11 @@ First integrator
 
 - Input resistors are res_high_po, 79 kOhm per side in eight segments.
 - C1 per side is a 1x bank of 0.6 pF and a 3x bank of 1.8 pF, which BANK_N low connects to the
-  virtual ground. The logic drives BANK_N low at SPEED low, and during tuning at SPEED high. Each
-  bank is 0.82 of its nominal value fixed plus binary trim capacitors of 0.06, 0.12 and 0.24 of
-  nominal, so C = Cnom (0.82 + 0.06 code), with code 3 giving the nominal value.
+  virtual ground. The logic drives BANK_N low at SPEED low, and during tuning and the weight steps
+  at SPEED high. Each bank is 0.82 of its nominal value fixed plus binary trim capacitors of 0.06,
+  0.12 and 0.24 of nominal, so C = Cnom (0.82 + 0.06 code), with code 3 giving the nominal value.
 - A tuning capacitor of 7.2 pF per side, 12 times the 1x bank, is connected by TUNE, which the logic
-  drives high only during tuning at SPEED low. It has no trim.
+  drives high only during tuning and the weight steps at SPEED low. It has no trim.
 - RST high shorts each side's capacitors from the virtual ground to the output.
 - SPEED goes to the OTA only. Inverters inside the cell make the complements of BANK_N, TUNE, RST
   and T2..T0.
@@ -58,6 +58,10 @@ by a few millivolts but do not change its slope. With both banks or the tuning c
 a copy of int1_loop with BANK_N low at SPEED high and TUNE high at SPEED low, run outside the bench
 set at all five corners, gave a differential phase margin of 55.8 degrees worst (fast_cold_lv,
 SPEED low) and 56.1 degrees at SPEED high, so the ramps are clean.
+
+The weight steps of the calibration keep the tuning capacitance (logic.rst). On the operating
+capacitance the single-bit loop swung integrator 1 by up to 0.71 V, mostly in the first cycles of
+step A, and a quarter of k1 brings that well under the tuning ramp's own peak.
 
 Second integrator
 -----------------

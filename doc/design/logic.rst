@@ -36,8 +36,8 @@ rst_int1    out  shorts the integrator 1 capacitors in reset and between tuning 
 rst_int2    out  shorts the integrator 2 capacitors in reset and during tuning
 cal_seg     out  inserts the R2 series segment while cal_busy is high
 cal_count   out  high on the counted cycles of a weight step
-bank_n      out  low to connect the 3x bank of C1: at speed low, and during tuning
-tune_cap    out  high to connect the tuning capacitor of C1: during tuning at speed low
+bank_n      out  low to connect the 3x bank of C1: at speed low, and during tuning and the weight steps
+tune_cap    out  high to connect the tuning capacitor of C1: during tuning and the weight steps at speed low
 ==========  ===  ==========================================================
 
 keedac_cal, keedac_logic and keedac_cosim take the parameters SETTLE (256), LOG2N (14) and TRIM_RESET (3), the trim code that reset restores. The product uses the defaults.
@@ -82,7 +82,7 @@ limit  257  240  225  212  200  190  180
 
 A sum of 218 gives code 3. The limits are integer constants worked out from TRIM_RESET at elaboration, one set for each speed. They differ between the speeds only when TRIM_RESET is not 3, because the 12x tuning capacitor has no trim.
 
-Integrator 1 is then held for 4 more edges while bank_n and tune_cap return to their normal state, and both integrators are released into step A. If either direction of a ramp takes 128 edges, tuning stops with the trim at TRIM_RESET, integrator 1 is held for 4 edges, and cal_busy falls without a weight step. Reset at any time restores TRIM_RESET and opens the tuning capacitors.
+Integrator 1 is then held for 4 more edges, and both integrators are released into step A. bank_n and tune_cap keep the tuning capacitance connected until the end of step C. If either direction of a ramp takes 128 edges, tuning stops with the trim at TRIM_RESET, integrator 1 is held for 4 edges, and cal_busy falls without a weight step. Reset at any time restores TRIM_RESET and opens the tuning capacitors.
 
 Resolution
 ~~~~~~~~~~
@@ -141,6 +141,8 @@ cal_start passes a two-flop synchroniser and an edge detector. A rising edge fir
 
 Step A begins where tuning ends. Each step lasts SETTLE + 2^LOG2N clocks. During a step the DAC word is {therm[3], b1, b0}, and the ones of therm[3] are counted at the last 2^LOG2N rising edges of the step.
 
+Integrator 1 keeps the tuning capacitance, four times its operating C1 at the chosen code, through the three steps. The single-bit loop then swings integrator 1 far less, and the counts do not depend on C1. At the last edge of step C bank_n and tune_cap return to their normal state while the loop runs on into normal operation.
+
 ====  ======  =======  ======================
 step  b1 b0   count    weight update
 ====  ======  =======  ======================
@@ -181,6 +183,6 @@ command                                            testbench                    
 ``bash benches/rtl.sh tb_reset unknown_outputs``   tests/rtl/tb_reset.sv         unknown_outputs = 0
 =================================================  ============================  ===================
 
-tb_keedac_logic.sv runs a cycle model of the logic beside three instances, one with SETTLE = 16 and LOG2N = 6, one with the defaults and one short one with TRIM_RESET = 0, and compares every output at every falling edge, and integrator 1's reset after both edges. During tuning a model of integrator 1 and the summer in loop units (DAC level on the falling edge, direct path k0 = 1, reset on either edge, capacitance from trim, bank_n and tune_cap) drives the thermometer code. It drives random codes with bubbles, calibrations with MSB duty cycles of 14, 6 and 2 ones in 16 (nominal weights), 13, 6, 4 and 12, 9, 2 (unequal weights in both orders), 16, 6, 0 (full count and a saturated word) and random MSB data. It also checks the words of all eight codes against hand-worked values, a second cal_start while busy, cal_start during reset and across its release, a reset in the middle of a calibration, and one default-length calibration with 16384 ones in step A. For tuning it checks, at both speeds, the codes worked out for untrimmed k1 of 1.00, 1.25, 0.82, 0.94 and 1.12 of nominal (codes 3, 7, 0, 2 and 5), the first three also from reset code 0, the sweep above, a ramp that never moves (busy for exactly 136 cycles, trim 3, weights unchanged), a top comparator that never trips, a second cal_start during tuning, and rst_n during tuning. Both Icarus 12 and Icarus 13 print ``failures = 0``. Mutated copies of the RTL (priority encoder, swapped low bits in step B, count window or settling off by one, swapped weights, synchroniser reset low, a count register one bit short, no saturation, restart while busy, word from the unregistered count, cal_seg stuck low) each gave between 20 and 137505 failures in the bench before tuning was added. Mutated copies of the tuning (bank_n from speed alone, no tune_cap, no half-cycle release, sum with its sign swapped, limits of the other speed, a hold of 4 edges, one ramp, a trim register that resets to 5, time-outs that carry on into step A, DAC codes 2 and 5 for the ramp, integrator 2 free during tuning, a wrong weight in the sum) each gave between 29 and 120952 failures.
+tb_keedac_logic.sv runs a cycle model of the logic beside three instances, one with SETTLE = 16 and LOG2N = 6, one with the defaults and one short one with TRIM_RESET = 0, and compares every output at every falling edge, and integrator 1's reset after both edges. During tuning a model of integrator 1 and the summer in loop units (DAC level on the falling edge, direct path k0 = 1, reset on either edge, capacitance from trim, bank_n and tune_cap) drives the thermometer code. It drives random codes with bubbles, calibrations with MSB duty cycles of 14, 6 and 2 ones in 16 (nominal weights), 13, 6, 4 and 12, 9, 2 (unequal weights in both orders), 16, 6, 0 (full count and a saturated word) and random MSB data. It also checks the words of all eight codes against hand-worked values, a second cal_start while busy, cal_start during reset and across its release, a reset in the middle of a calibration, and one default-length calibration with 16384 ones in step A. For tuning it checks, at both speeds, the codes worked out for untrimmed k1 of 1.00, 1.25, 0.82, 0.94 and 1.12 of nominal (codes 3, 7, 0, 2 and 5), the first three also from reset code 0, the sweep above, a ramp that never moves (busy for exactly 136 cycles, trim 3, weights unchanged), a top comparator that never trips, a second cal_start during tuning, and rst_n during tuning. After every tuning it checks that the tuning capacitance stays connected through the weight steps and is disconnected after them. Both Icarus 12 and Icarus 13 print ``failures = 0``. Mutated copies of the RTL (priority encoder, swapped low bits in step B, count window or settling off by one, swapped weights, synchroniser reset low, a count register one bit short, no saturation, restart while busy, word from the unregistered count, cal_seg stuck low) each gave between 20 and 137505 failures in the bench before tuning was added. Mutated copies of the tuning (bank_n from speed alone, no tune_cap, no half-cycle release, sum with its sign swapped, limits of the other speed, a hold of 4 edges, one ramp, a trim register that resets to 5, time-outs that carry on into step A, DAC codes 2 and 5 for the ramp, integrator 2 free during tuning, a wrong weight in the sum) each gave between 29 and 120952 failures.
 
 tb_reset.sv asserts rst_n before the first clock edge, with every input driven, and counts the x and z bits on every output of keedac_logic and keedac_cosim in reset, in reset with the clock running, and eight clocks after release.
