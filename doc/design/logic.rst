@@ -141,7 +141,7 @@ cal_start passes a two-flop synchroniser and an edge detector. A rising edge fir
 
 Step A begins where tuning ends. Each step lasts SETTLE + 2^LOG2N clocks. During a step the DAC word is {therm[3], b1, b0}, and the ones of therm[3] are counted at the last 2^LOG2N rising edges of the step.
 
-Integrator 1 keeps the tuning capacitance, four times its operating C1 at the chosen code, through the three steps. The single-bit loop then swings integrator 1 far less, and the counts do not depend on C1. At the last edge of step C bank_n and tune_cap return to their normal state while the loop runs on into normal operation.
+Integrator 1 keeps the tuning capacitance, about four times its operating C1, through the three steps. The single-bit loop then swings integrator 1 far less, and the counts do not depend on C1. At the last edge of step C bank_n and tune_cap return to their normal state while the loop runs on into normal operation.
 
 ====  ======  =======  ======================
 step  b1 b0   count    weight update
