@@ -366,7 +366,7 @@ Power
      - Conditions
      - Source and run
    * - Analog blocks
-     - 1.99 mW
+     - 2.00 mW
      - tt, 20 MHz, half-scale DC input
      - extracted DAC core, modulator bench (power_mw), CI run
    * - of which OTA 1
@@ -382,7 +382,7 @@ Power
      - tt, SPEED high, with the OTA currents that it sources
      - schematic, ``int1_loop`` (power_bias_uw), signoff sim
    * - of which quantizer
-     - 0.40 mW
+     - 0.41 mW
      - tt, 20 MHz, seven comparators and the ladder
      - schematic, ``comparator`` (power_uw), signoff sim
    * - of which retiming latches
@@ -390,20 +390,22 @@ Power
      - tt, 20 MHz
      - schematic, ``retime`` (power_uw), signoff sim
    * - Logic
-     - 0.47 to 0.67 mW
+     - 0.78 to 1.12 mW
      - 20 MHz, every input but the clock at an activity of 0.1 (OpenSTA's default), slow and fast
        Liberty corners
      - routed logic, flow bench (logic_power_uw), CI run
    * - Total
-     - 2.46 to 2.66 mW
+     - 2.78 to 3.12 mW
      - analog at tt, logic at its two corners
      -
 
 The power row of the specification counts the analog blocks only, because the logic runs as RTL in
 the transistor-level decks. Over the other four corners the analog blocks take 1.65 to 2.24 mW
 (modulator bench, signoff sim, highest at slow_hot_hv). The block figures come from separate benches under their own loads and
-add up to 1.97 mW. The routed logic is 22161 um2 of core area at 50% utilization and holds 1337
-cells (flow bench, CI run).
+add up to 1.97 mW. The routed logic is 22572 um2 of core area at 50% utilization and holds 1339
+cells (flow bench, CI run). Its power is a vectorless estimate: the run before the last calibration
+change read 0.47 to 0.67 mW for a logic that differs in one register's clear, so the figure moves
+with synthesis by a factor of nearly two.
 
 Plots
 -----
@@ -461,23 +463,13 @@ CI run.
 
    * - Item
      - State and best figure
-   * - ``tuning_k1``
-     - 8.83% at slow_hot and SPEED high and 8.15% at fast_cold_lv and SPEED low, against 5%, one
-       trim step off. The other eight corner and speed points are within 0.85 to 4.81%. The
-       comparators still move their thresholds with the summer's common mode.
-   * - ``comparator_offset``
-     - 3.60 mV sigma over 10 samples at tt, against 3 mV.
-   * - ``quantizer_offset``
-     - 3.50 mV at slow_cold and 3.52 mV at slow_hot, root-mean-square over 30 samples, against 3 mV.
-   * - ``cal_swing_int1``
-     - 0.711 V at slow_hot_hv and 0.583 to 0.711 V over the five corners, against 0.6 V.
    * - corner sines
      - the tuned transistor-level sine records (``make corner-sines``, raw code, extracted DAC
-       core) gave 55.65 dB at slow_hot and 53.45 dB at slow_hot_hv before noise, 55.50 and 53.36
-       dB with the .noise estimate, and 60.73 dB at fast_cold_lv. The model on the same records
-       agrees. k2, which the C1 trim does not hold, runs at 0.70 to 0.78 at the slow corners.
+       core, before the two-tail comparator) gave 55.65 dB at slow_hot and 53.45 dB at
+       slow_hot_hv before noise, 55.50 and 53.36 dB with the .noise estimate, and 60.73 dB at
+       fast_cold_lv. The model on the same records agrees. k2, which the C1 trim does not hold, runs at 0.70 to 0.78 at the slow corners.
    * - logic power
-     - the power row counts the analog blocks only. The routed logic's 0.47 to 0.67 mW is added
+     - the power row counts the analog blocks only. The routed logic's 0.78 to 1.12 mW is added
        under `Power`_ and in no row.
 
 The 5 MHz sine record at tt (``make sine-5m``, outside CI, raw code, reset trim) gave 60.19 dB

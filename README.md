@@ -56,9 +56,8 @@ the ladder, then measures the DAC weights with that trim.
 ## Results
 
 Each figure names its run. "CI" is `.ci/run` on a clean clone of this design (`signoff run`, run
-folders under `build/signoff/`), which took 68 minutes on 8 cores and ended `SIGNOFF FAIL` only on
-three rows of `signoff/pending` that had come to pass; they were then removed, so the same run now
-ends `SIGNOFF OPEN`. "sim" is a `signoff sim` run of the bench while designing. "Extracted" means
+folders under `build/signoff/`), which took 67 minutes on 8 cores and ended `SIGNOFF PASS` for both
+configurations, with every row met. "sim" is a `signoff sim` run of the bench while designing. "Extracted" means
 that the deck simulates the drawn DAC core as Magic extracts it (capacitance only) and the rest of
 the circuit as hand-written netlists with estimated junction and wire loads; "schematic" means a
 deck without the DAC core; "model" means the behavioural model with its parameters from block
@@ -68,31 +67,31 @@ records hold no circuit noise.
 
 | Row | Figure | Limit | Result | Corners | Source | Run |
 |---|---|---|---|---|---|---|
-| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code, trim at its reset code 3 | at least 56 dB | 56.71 dB (the model gives 58.24 dB on the same record) | tt | extracted | CI |
-| mean_code | mean-code error, half-scale DC, 128 cycles, 20 MHz | at most 2% | 0.003 to 0.106% | all five | extracted | CI |
-| mean_code_5m | the same at 5 MHz, SPEED low | at most 2% | 0.046 to 0.22% | all five | extracted | CI |
+| sine_typical | SNDR, -6 dBFS sine, 20 MHz, 625 kHz band, raw code, trim at its reset code 3 | at least 56 dB | 57.09 dB (the model gives 56.98 dB on the same record, 56.98 to 60.32 dB over eight settling lengths) | tt | extracted | CI |
+| mean_code | mean-code error, half-scale DC, 128 cycles, 20 MHz | at most 2% | 0.003 to 0.124% | all five | extracted | CI |
+| mean_code_5m | the same at 5 MHz, SPEED low | at most 2% | 0.003 to 0.178% | all five | extracted | CI |
 | model_agreement | model against transistors on the mean code of the mean_code run | at most 1% | 0 to 0.223% | all five | model and extracted | CI |
-| power | supply power at 20 MHz, analog blocks (the logic is RTL in the transistor runs) | at most 7.5 mW | 1.99 mW, plus 0.47 to 0.67 mW for the routed logic (flow bench, activity 0.1) | tt | extracted | CI |
+| power | supply power at 20 MHz, analog blocks (the logic is RTL in the transistor runs) | at most 7.5 mW | 2.00 mW, plus 0.78 to 1.12 mW for the routed logic (flow bench, activity 0.1) | tt | extracted | CI |
 | ota1_pm | phase margin, integrator 1, both speeds, DM and CM | at least 55 deg | 66.3 deg worst | all five | extracted | CI |
 | ota2_pm | phase margin, integrator 2, both speeds, DM and CM | at least 55 deg | 64.4 deg worst | all five | schematic | CI |
-| sndr_20m | SNDR after tuning and calibration, -6 dBFS, 20 MHz | at least 56 dB | 56.09 (slow_hot) to 61.58 dB | all five | model | CI |
-| sndr_5m | the same at 5 MHz, 156.25 kHz band | at least 56 dB | 56.76 (slow_hot) to 61.73 dB | all five | model | CI |
-| yield | share of 200 mismatch draws a corner reaching 54 dB after calibration | at least 95% | 100% at both | slow_cold, slow_hot | model | CI |
-| cal_weights | largest lower-weight estimate error, weights as measured and shifted by +3%/-2% and -2%/+3% | at most 0.1% | 0.032 to 0.036% | all five | model | CI |
+| sndr_20m | SNDR after tuning and calibration, -6 dBFS, 20 MHz | at least 56 dB | 56.93 (slow_hot_hv) to 62.43 dB | all five | model | CI |
+| sndr_5m | the same at 5 MHz, 156.25 kHz band | at least 56 dB | 57.49 (slow_hot_hv) to 62.95 dB | all five | model | CI |
+| yield | share of 200 mismatch draws a corner reaching 54 dB after calibration | at least 95% | 100% at both, worst draw 55.89 dB (slow_cold) and 54.79 dB (slow_hot) | slow_cold, slow_hot | model | CI |
+| cal_weights | largest lower-weight estimate error, weights as measured and shifted by +3%/-2% and -2%/+3% | at most 0.1% | 0.024 to 0.043% | all five | model | CI |
 | stability | maximum stable amplitude, both speeds (criterion in `model/performance.py`) | at least -4 dBFS | -1 dBFS | all five | model | CI |
-| sndr_m4 (stretch) | SNDR after calibration, -4 dBFS, 20 MHz | at least 59 dB | 60.37 dB | tt | model | CI |
+| sndr_m4 (stretch) | SNDR after calibration, -4 dBFS, 20 MHz | at least 59 dB | 61.56 dB | tt | model | CI |
 | input_offset (stretch) | untrimmed input offset, 3 sigma of 200 draws | reported | -14.8 to +13.6 mV | slow_cold, slow_hot | schematic | CI |
 | logic_bench, logic_reset | RTL testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL | CI |
-| flow_route, flow_setup, flow_hold | routed logic, slow and fast Liberty corners, 5% derate | 0, at least 0, at least 0 | 0 violations, 9.52 ns, 0.09 ns | | routed logic | CI |
-| tuning_k1 | k1 error at the trim code that the tuning chose, both speeds | at most 5% | 0.85 to 8.83%, open at two points | all five | extracted | CI |
-| cal_swing_int1 | integrator 1 peak swing, calibration | at most 0.6 V | 0.583 to 0.711 V, open | all five | extracted | CI |
-| cal_swing_int2 | integrator 2 peak swing, calibration | at most 0.8 V | 0.297 to 0.402 V | all five | extracted | CI |
-| cal_dynamic_w1, cal_dynamic_w0 | lower weights in the running calibration loop against their DC weights, % of the MSB | at most 0.1% | 0.010 to 0.044%, 0.0003 to 0.015% | all five | extracted | CI |
+| flow_route, flow_setup, flow_hold | routed logic, slow and fast Liberty corners, 5% derate | 0, at least 0, at least 0 | 0 violations, 8.79 ns, 0.09 ns | | routed logic | CI |
+| tuning_k1 | k1 error at the trim code that the tuning chose, both speeds | at most 5% | 0.21 to 4.81% | all five | extracted | CI |
+| cal_swing_int1 | integrator 1 peak swing, calibration | at most 0.6 V | 0.395 to 0.480 V | all five | extracted | CI |
+| cal_swing_int2 | integrator 2 peak swing, calibration | at most 0.8 V | 0.120 to 0.136 V | all five | extracted | CI |
+| cal_dynamic_w1, cal_dynamic_w0 | lower weights in the running calibration loop against their DC weights, % of the MSB | at most 0.1% | 0.014 to 0.026%, 0.019 to 0.042% | all five | extracted | CI |
 | noise_budget | input-referred noise, thermal and flicker, both bands, `.noise` estimate | at most -75 dBFS | -76.2 dBFS worst (slow_hot_hv, 625 kHz) | all five | extracted | CI |
-| direct_path_settling | direct-path step settled by the next sample | at least 99% | 99.999% worst | all five | schematic | CI |
-| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.55 to 0.84 ns | all five | schematic | CI |
-| comparator_offset | middle comparator's offset sigma, 10 samples | at most 3 mV | 3.60 mV, open | tt | schematic | CI |
-| quantizer_offset | the seven comparators' offset sigma (root-mean-square), 30 samples | at most 3 mV | 3.50 and 3.52 mV, open | slow_cold, slow_hot | schematic | CI |
+| direct_path_settling | direct-path step settled by the next sample | at least 99% | 100% worst | all five | schematic | CI |
+| comparator_delay | comparator decision time, 1 mV overdrive | at most 5 ns | 0.57 to 0.87 ns | all five | schematic | CI |
+| comparator_offset | middle comparator's offset sigma, 10 samples | at most 3 mV | 2.66 mV | tt | schematic | CI |
+| quantizer_offset | the seven comparators' offset sigma (root-mean-square), 30 samples | at most 3 mV | 2.16 and 2.21 mV | slow_cold, slow_hot | schematic | CI |
 | retime_delay | falling clock edge to the DAC switch drives | at most 1 ns | 0.35 to 0.52 ns | all five | schematic | CI |
 | dac_unit_current | unit current of the drawn core against IREF/8 (`signoff/dac.toml`) | at most 2% | 0.04 to 0.70% | all five | extracted | CI, SIGNOFF PASS |
 
@@ -113,9 +112,9 @@ has no reset synchroniser (`doc/design_review.rst`, row G).
 
 The spectrum above is the `sine` run at tt of the CI run (extracted DAC core, 1024 points, Hann
 window), drawn by `tools/plot_spectrum.py`. The model, run on the same record (raw code, no noise,
-`python3 -m model.report PARAMS --raw-record` with the tt parameters of the model bench), gives
-58.24 dB against the transistors' 56.71 dB. Over eight settling lengths the model's record gives
-55.5 to 60.3 dB (`make model-sine`), so the 1.5 dB lies within the scatter of a 1024-point record.
+`python3 -m model.report PARAMS --raw-record --settlings 8` with the tt parameters of the same CI
+run's model bench), gives 56.98 dB against the transistors' 57.09 dB, and 56.98 to 60.32 dB over
+eight settling lengths, so a 1024-point record scatters by a few dB.
 
 ### Records outside CI
 
@@ -225,12 +224,12 @@ the model with a transistor sine record.
 ## Run time
 
 The whole-modulator transient has about 3000 equations and 400 transistors. The CI run of this
-design took 68 minutes on 8 cores and 472 CPU minutes (user time of `.ci/run`), over both the
-30-minute aim and the 240 CPU minutes that a smaller CI machine needs. Its last 25 minutes shared
-the machine with the corner sine records at low priority. The sine record alone took 46 minutes
-there (1098 cycles, 2.5 s a cycle on the loaded machine, against 1.8 s a cycle on an idle one).
-Device bypass made the long transients 13% faster but cost the sine record 16 dB, so it is not
-used (doc/notes/device-bypass-sine.rst).
+design took 67 minutes on 8 cores and 431 CPU minutes (user time of `.ci/run`), over both the
+30-minute aim and the 240 CPU minutes that a smaller CI machine needs. Its first 70 minutes shared
+the machine with the three corner sine records. The sine record alone is about 33 CPU minutes (1098
+cycles at 1.8 s a cycle on an idle machine, 2.5 s on a loaded one), so no CI run can be shorter than
+that single transient. Device bypass made the long transients 13% faster but cost the sine record
+16 dB, so it is not used (doc/notes/device-bypass-sine.rst).
 
 The table gives each bench's CPU minutes per run from single runs while designing, so it is an
 estimate; on the loaded CI machine the total came out about a quarter higher.
@@ -239,7 +238,7 @@ estimate; on the loaded CI machine the total came out about a quarter higher.
 |---|---|---|---|
 | sine | 1 | about 33 (1098 cycles) | 33 |
 | yield | 400 draws and 2 nominal extractions | 0.19 (11 s a draw) | 77 |
-| calmode | 5 | about 14 (480 cycles with tuning) | 70 |
+| calmode | 5 | 18 to 24 on a loaded machine (480 cycles with tuning, every plate of C1 saved) | about 105 |
 | modulator (transient, extraction and model) | 5 | about 9.3 | 47 |
 | modulator_5m | 5 | about 9 | 45 |
 | tuning (two decks) | 10 | about 4.2 | 42 |
@@ -249,7 +248,7 @@ estimate; on the loaded CI machine the total came out about a quarter higher.
 | model | 5 | about 1.6 | 8 |
 | quantizer_trip | 60 (30 samples at two corners) | 0.13 | 8 |
 | logic, reset, dac.toml, tests | | | 4 |
-| total | | | about 376 |
+| total | | | about 411 |
 
 The tuning bench's split into two decks saved about 23 CPU minutes. The next places to cut are the
 calibration bench, whose 32 settling and 64 counted cycles a step could shrink now that the end
