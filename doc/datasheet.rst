@@ -465,9 +465,10 @@ CI run.
      - State and best figure
    * - corner sines
      - the tuned transistor-level sine records (``make corner-sines``, raw code, extracted DAC
-       core, before the two-tail comparator) gave 55.65 dB at slow_hot and 53.45 dB at
-       slow_hot_hv before noise, 55.50 and 53.36 dB with the .noise estimate, and 60.73 dB at
-       fast_cold_lv. The model on the same records agrees. k2, which the C1 trim does not hold, runs at 0.70 to 0.78 at the slow corners.
+       core) gave 55.70 dB at slow_hot and 55.63 dB at slow_hot_hv before noise, 55.55 and 55.48 dB
+       with the .noise estimate, and 64.11 dB at fast_cold_lv. The model on the same records agrees
+       within a record's scatter. k2, which the C1 trim does not hold, runs at 0.70 to 0.78 at the
+       slow corners.
    * - logic power
      - the power row counts the analog blocks only. The routed logic's 0.78 to 1.12 mW is added
        under `Power`_ and in no row.

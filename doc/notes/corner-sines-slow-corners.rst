@@ -60,3 +60,14 @@ A second tuning step could measure k2 (the curvature of the summer's ramp with i
 released against held, as the model bench measures it) and trim C2. That is a new logic sequence,
 a C2 trim array and their benches, and it is not built. Until then the corner sines stay open in
 ``signoff/pending`` with these figures.
+
+After the two-tail comparator
+-----------------------------
+
+With the comparator whose thresholds ignore the common mode and the widened tuning capacitor, the
+same target gave 55.70 dB at slow_hot (code 3), 55.63 dB at slow_hot_hv (code 0) and 64.67 dB at
+fast_cold_lv (code 7), or 55.55, 55.48 and 64.11 dB with the .noise estimate. The model on the same
+records, with the parameters of the clean-clone CI run of the same design, gives 57.33, 56.25 and
+61.19 dB at the same start and 53.6 to 60.2, 54.6 to 58.9 and 59.5 to 65.1 dB over eight settling
+lengths. The slow corners now miss by about half a dB, and k2 is still the cause.
+

@@ -140,15 +140,18 @@ repeated after a supply change of more than 240 mV.
 
 | Corner | Trim code (from its tuning) | Transistor SNDR | Noise (.noise, 625 kHz) | SNDR with noise | Margin over 56 dB |
 |---|---|---|---|---|---|
-| slow_hot | 4 | 55.65 dB | -76.22 dBFS | 55.50 dB | -0.50 dB |
-| slow_hot_hv | 0 | 53.45 dB | -76.22 dBFS | 53.36 dB | -2.64 dB |
-| fast_cold_lv | 6 | 60.98 dB | -79.25 dBFS | 60.73 dB | +4.73 dB |
+| slow_hot | 3 | 55.70 dB | -76.22 dBFS | 55.55 dB | -0.45 dB |
+| slow_hot_hv | 0 | 55.63 dB | -76.22 dBFS | 55.48 dB | -0.52 dB |
+| fast_cold_lv | 7 | 64.67 dB | -79.25 dBFS | 64.11 dB | +8.11 dB |
 
-The two slow corners miss 56 dB. The model run on the same records (`make model-sine`, raw code,
-no noise) gives 54.19 dB at slow_hot and 53.67 dB at slow_hot_hv, and 52.3 to 60.8 dB over eight
-settling lengths, so model and transistors agree. The cause is k2, which the C1 trim does not hold:
-it runs at 0.70 to 0.78 at the slow corners, where R and C are both high (doc/notes/corner-sines-slow-corners.rst).
-A second tuning step for C2 would fix it and is not built, so the item stays in `signoff/pending`.
+The two slow corners miss 56 dB by about half a dB (before the two-tail comparator they gave 55.65
+and 53.45 dB). The model on the same records (`make model-sine`, raw code, no noise, parameters of
+the CI run) gives 57.33 dB at slow_hot and 56.25 dB at slow_hot_hv, and 53.6 to 60.2 dB and 54.6 to
+58.9 dB over eight settling lengths, so model and transistors agree within a record's scatter. The
+cause is k2, which the C1 trim does not hold: it runs at 0.70 to 0.78 at the slow corners, where R
+and C are both high (doc/notes/corner-sines-slow-corners.rst). A second tuning step for C2 would fix
+it and is not built, so the item stays in `signoff/pending`. The binding SNDR rows are the model's
+on 8192 points after calibration, 56.93 dB or more at every corner.
 
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
@@ -194,8 +197,9 @@ and the noise is a `.noise` estimate at a static DAC code.
 
 The project needs the machine's `signoff` command, which judges every figure against the locked
 limits in `signoff/keedac.limits.toml` (a copy of the specification's limits; never edited here).
-Only a run whose last line is `SIGNOFF PASS` is signed off. Until the open items are built, the
-run ends `SIGNOFF OPEN`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. The last CI run ended `SIGNOFF PASS`
+for both configurations. `signoff/pending` still lists the corner sine records, which lie outside
+CI and outside the specification's rows, so that their shortfall stays in view.
 
 ## Running it
 
