@@ -17,8 +17,9 @@ Features:
 - raw 3-bit code and a calibrated 16-bit two's-complement word
 - 1.62 to 1.98 V, -40 to 85 C
 
-The IP is not signed off. Its sign-off run ends ``SIGNOFF OPEN``, and the open items are listed
-under `What is not verified`_.
+The last clean-clone CI run ended ``SIGNOFF PASS``, with every row of the specification met. What
+lies outside it, the slow-corner transistor sine records among them, is listed under `What is not
+verified`_.
 
 Block diagram
 -------------
@@ -454,8 +455,8 @@ The two model plots are drawn from the params.json that the model bench writes:
 What is not verified
 --------------------
 
-These rows and parts are open in ``signoff/pending``. Each is given with its best figure from the
-CI run.
+These items are open in ``signoff/pending`` or outside the rows. Each is given with its best
+figure and its run.
 
 .. list-table::
    :header-rows: 1
