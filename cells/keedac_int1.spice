@@ -74,10 +74,10 @@ xmtrim32pp bankp tb2 t32p VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as
 xc3trim2p t32p OUTN sky130_fd_pr__cap_mim_m3_1 w=14.55 l=14.55
 cc3trim2pbottom OUTN VSS 8.64f
 * C1 P SIDE, TUNING CAPACITOR
-* Twelve units of the same shape, drawn 4.9% above three times the code-3 banks: at the drawn 3x the
-* SPEED low tuning ramp ran 3.86 times faster than the loop's at every corner instead of 4 (model
-* bench, tune_c_ratio_5m), and the tuning chose codes up to one step high. Gates on both plates
-* leave no bottom plate on the output outside tuning.
+* Twelve units drawn 4.9% above three times the code-3 banks. At exactly 3x the SPEED low tuning
+* ramp was only 3.86 times slower than the loop's at every corner instead of 4 (model bench,
+* tune_c_ratio_5m), and the tuning chose codes up to one step high. Gates on both plates leave no
+* bottom plate on the output outside tuning.
 xmtunevpn VGP TUNE tunevp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt transmission gates; their resistance only shifts the ramp, not its slope
 xmtunevpp VGP tuneb tunevp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xctunep0 tunevp tuneop sky130_fd_pr__cap_mim_m3_1 w=21.30 l=14.51

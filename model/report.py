@@ -93,16 +93,19 @@ def phase_sndr(params, speed, trim, w1, w0, phase, corrected=True, noise=False, 
     return sndr_db(samples, signal, band_bins(points))
 
 
+def mean_sndr_db(figures):
+    """SNDR of the mean noise-to-signal ratio of several records' SNDRs in dB."""
+    return -10 * math.log10(np.mean([10 ** (-value / 10) for value in figures]))
+
+
 def ensemble_sndr(params, speed, trim, w1, w0, phases=BREAKDOWN_PHASES, corrected=True, noise=False,
                   seed=1, points=performance.POINTS):
     """SNDR from the mean noise-to-signal ratio of records at phases 2 pi k / phases.
 
     Record k with noise draws the noise of seed + k, so record 0 has the noise of sndr_20m_db.
     """
-    ratios = [10 ** (-phase_sndr(params, speed, trim, w1, w0, 2 * np.pi * index / phases, corrected,
-                                 noise, seed + index, points) / 10)
-              for index in range(phases)]
-    return -10 * math.log10(np.mean(ratios))
+    return mean_sndr_db([phase_sndr(params, speed, trim, w1, w0, 2 * np.pi * index / phases, corrected,
+                                    noise, seed + index, points) for index in range(phases)])
 
 
 def breakdown(params, trim, w1, w0, phases=BREAKDOWN_PHASES, seed=1, points=performance.POINTS):
@@ -189,8 +192,7 @@ def raw_record_report(params, speed, trim=TRIM_RESET, settlings=1):
     if settlings > 1:
         show("sndr_raw_lowest_db", min(figures))
         show("sndr_raw_highest_db", max(figures))
-        show("sndr_raw_mean_db", -10 * math.log10(np.mean([10 ** (-value / 10) for value in figures])),
-             f"(noise-to-signal mean over {settlings} settling lengths)")
+        show("sndr_raw_mean_db", mean_sndr_db(figures), f"(noise-to-signal mean over {settlings} settling lengths)")
 
 
 def main(arguments=None):

@@ -122,6 +122,12 @@ def test_raw_record_of_the_ideal_loop(capsys):
     assert 55 < found[0][1] < 66
 
 
+@pytest.mark.parametrize("figures", [[50.0, 60.0], [60.0, 50.0]])
+def test_mean_sndr_is_the_mean_noise_ratio_in_either_order(figures):
+    assert report.mean_sndr_db(figures) == pytest.approx(-10 * math.log10((1e-5 + 1e-6) / 2))
+    assert report.mean_sndr_db([57.0, 57.0]) == pytest.approx(57.0)
+
+
 def test_raw_record_over_settling_lengths(capsys):
     assert report.main([str(NOMINAL), "--raw-record", "--settlings", "4", "--trim", "3"]) == 0
     found = {name: value for name, value, _ in figures(capsys.readouterr().out)}

@@ -122,6 +122,7 @@ fast_cold_lv  1      7     2.056  0.2
 fast_cold_lv  0      7     2.022  1.8
 ============  =====  ====  =====  ==========
 
+The clean-clone CI run of the design with both changes (commit b2aff47) gave the same ten figures.
 The row holds at every point. The comparators no longer move their thresholds with the summer's
 common mode (at most 0.06% a millivolt). At SPEED high the 3x bank gives a tuning ratio of 3.88 to
 3.92 in circuit against the 4 that the limits assume, which leans the tuning to the larger

@@ -92,7 +92,8 @@ fast_cold_lv     1      7     2.056  0.2
 fast_cold_lv     0      7     2.022  1.8
 ===============  =====  ====  =====  =========
 
-Every point is within 5%, the worst 4.8% at slow_cold SPEED high. What was tried and not kept:
+Every point is within 5%, the worst 4.8% at slow_cold SPEED high. The clean-clone CI run of the
+design with both changes (commit b2aff47) gave the same ten figures. What was tried and not kept:
 
 - A slow servo that held the summer's common mode within 0.09 mV of VCM through integrator 2's
   reference gave the same codes as the new comparator alone, so it is not needed. It showed that

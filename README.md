@@ -162,9 +162,11 @@ the summer and the first integrator. The summer's weights are set for a pulse fr
 where the impulse-invariant mapping of (1 - z^-1)^2 gives k1 = 2.06, k2 = 1 and k0 = 1.0
 (`model/loop.py`). The model bench measures the coefficients in circuit at every corner, and at tt
 it reads k1 = 2.04 at trim code 3, k2 = 0.97 and k0 = 0.995, with 0.63 ns from the falling clock
-edge to the DAC's charge and a 2.41 ns summer time constant (`signoff sim`, schematic blocks with
-the extracted DAC core). The model takes the integrators' gain and bandwidth, the summer's pole and
-the excess delay from the same runs, so the loop that it simulates carries the real delay.
+edge to the DAC's charge and a 1.98 ns summer time constant (CI run, schematic blocks with the
+extracted DAC core). The model takes the integrators' gain and bandwidth, the summer's pole and
+the excess delay from the same runs. It leaves out the comparator preamplifier's own lag, about
+1.1 ns at tt and 20 MHz (doc/notes/comparator-offset-attempt-3.rst, schematic), which acts as
+further loop delay; on the tt sine record the model and the transistors still agree within 0.2 dB.
 
 ## Behavioural model
 
