@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/keedac.toml
 PYTHON ?= python3
 
-.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed model-box model-sine test signoff pending plots datasheet-plots datasheet-tables layout layout-png clean
+.PHONY: all deps cosim gmid sine sine-5m corner-sines crossed powerup model-box model-sine test signoff pending plots datasheet-plots datasheet-tables layout layout-png clean
 
 all: cosim
 
@@ -31,6 +31,13 @@ corner-sines: deps cosim layout
 
 crossed: deps cosim layout
 	bash tools/crossed.sh build/records/crossed $(CROSSED_BENCHES)
+
+# The bias block and the DAC core powered up from 0 V at the five corners, VDD and IREF ramped in
+# 1 us and in 20 us: the datasheet's wait before CAL_START is the longest settle_us, rounded up
+powerup: deps layout
+	mkdir -p build/records
+	$(SIGNOFF) sim $(RECORDS) powerup --corner tt,slow_cold,slow_hot,slow_hot_hv,fast_cold_lv --at ramp=1u,20u -j 2 --out build/records/powerup >build/records/powerup.log 2>&1; \
+	status=$$?; cat build/records/powerup.log; exit $$status
 
 # Model over the R, C, VDD and temperature box, outside CI: the model bench at the five corners,
 # then the sweep, about 16 CPU minutes on two cores

@@ -26,7 +26,8 @@ xmcasc vbpd VBPC nsrc VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 
 
 * DAC GATE FILTER
 * 1 MOhm and 20 pF put an 8 kHz pole on VBP, so the mirror's noise stays out of most of the band.
-* VBP drives gates only, so the filter carries no DC current and settles in about 120 us at power-up.
+* VBP drives gates only, so the filter carries no DC current. At power-up the DAC current comes
+* within 0.1% of its final value 260 us after VDD and IREF reach theirs (make powerup, five corners).
 xrfilt0 vbpd vbpf_1 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt1 vbpf_1 vbpf_2 VSS sky130_fd_pr__res_high_po_0p35 l=124.6
 xrfilt2 vbpf_2 vbpf_3 VSS sky130_fd_pr__res_high_po_0p35 l=124.6

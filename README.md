@@ -153,6 +153,11 @@ and C are both high (doc/notes/corner-sines-slow-corners.rst). A second tuning s
 it and is not built, so the item stays in `signoff/pending`. The binding SNDR rows are the model's
 on 8192 points after calibration, 56.93 dB or more at every corner.
 
+`make powerup` (bias schematic, extracted DAC core, VDD and IREF ramped from 0 V in 1 us and in
+20 us, five corners, a few CPU seconds a run) times the DAC current into 0.1% of its final value
+after the ramp. Its longest time sets the wait before CAL_START in the datasheet's start-up
+sequence.
+
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints.
 
 ## Loop delay and coefficients
@@ -220,10 +225,11 @@ Other targets: `make layout` writes the DAC core's GDS into `build/gds/`, `make 
 `doc/dac_layout.png`, `make gmid` remakes the gm/ID tables, `make signoff` runs the whole
 sign-off, `make plots` redraws the spectrum from the last `make sine` and the yield histogram from the last
 `make signoff` (it installs matplotlib), and
-`make pending` prints the open items. Three targets run what is too long for CI, each into
+`make pending` prints the open items. Four targets run records outside CI, each into
 `build/records/`: `make sine-5m` (the sine record at 5 MHz and tt), `make corner-sines` (tuned
-sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise estimate) and
-`make crossed` (block benches at the crossed corners). `make model-box` runs the model over the
+sine records at slow_hot, slow_hot_hv and fast_cold_lv, with each corner's noise estimate),
+`make crossed` (block benches at the crossed corners) and `make powerup` (the bias block and the
+DAC core powered up from 0 V at the five corners). `make model-box` runs the model over the
 whole box into `build/model_box/` and rewrites `doc/model_box.rst`, and `make model-sine` compares
 the model with a transistor sine record.
 
