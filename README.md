@@ -240,8 +240,11 @@ design took 67 minutes on 8 cores and 431 CPU minutes (user time of `.ci/run`), 
 30-minute aim and the 240 CPU minutes that a smaller CI machine needs. Its first 70 minutes shared
 the machine with the three corner sine records. The sine record alone is about 33 CPU minutes (1098
 cycles at 1.8 s a cycle on an idle machine, 2.5 s on a loaded one), so no CI run can be shorter than
-that single transient. Device bypass made the long transients 13% faster but cost the sine record
-16 dB, so it is not used (doc/notes/device-bypass-sine.rst).
+that single transient. A later clean-clone run of the same circuits (commit bc82fb1, idle 8-core
+machine, every figure equal to the earlier run's) took 107 minutes and 752 CPU minutes, the sine
+record 66 minutes: on a machine that slow, CI ends only 13 minutes inside its 120-minute limit.
+Device bypass made the long transients 13% faster but cost the sine record 16 dB, so it is not used
+(doc/notes/device-bypass-sine.rst).
 
 The table gives each bench's CPU minutes per run from single runs while designing, so it is an
 estimate; on the loaded CI machine the total came out about a quarter higher.
