@@ -17,28 +17,22 @@ rib1 ib1 0 1
 rib2 ib2 0 1
 
 * SWITCH DRIVES
-* Code 5: the MSB and 1-unit cells into IOP, the 2-unit cell into ION. The drives follow VDD.
-vhigh high 0 pwl(0 0 {ramp} {vdd})
-vs2p s2p 0 0
-vs0p s0p 0 0
-vs1n s1n 0 0
-rs2n high s2n 1
-rs1p high s1p 1
-rs0n high s0n 1
+* Code 5: the MSB and 1-unit cells into IOP, the 2-unit cell into ION. The high drives are VDD.
+vlow low 0 0
 
 * OUTPUTS HELD AT HALF OF VDD
 * The integrators' virtual grounds sit at VCM, which follows VDD.
 viop iop 0 pwl(0 0 {ramp} {vdd/2})
 vion ion 0 pwl(0 0 {ramp} {vdd/2})
 
-xcore vdd vbp vbpc s2p s2n s1p s1n s0p s0n iop ion keedac_dac_core
+xcore vdd vbp vbpc low vdd vdd low low vdd iop ion keedac_dac_core
 
 .control
 set num_threads=1
 save time i(viop) i(vion) v(vdd)
 * Gear integration, because under the trapezoidal rule the DAC current alternates by 0.1% from
-* point to point, the width of the band. The band is 0.1%, so the tolerance is ten times tighter than the
-* sign-off's. A 2 us step resolves the settling time well within the 10 us it is rounded to.
+* point to point, the width of the band; for the same reason the tolerance is ten times tighter
+* than the sign-off's. A 2 us step resolves the settling time well within the 10 us it is rounded to.
 option method=gear reltol=1e-4
 tran 0.1u 1m 0 2u
 let idac = i(viop) + i(vion)

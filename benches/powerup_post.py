@@ -16,33 +16,16 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["time", "idac", "supply"]
+from runlog import named_columns
+
 # The final stretch must itself be still to a tenth of the band, or the record is too short.
 STILLNESS = 0.1
 
 
 def read_record(path):
-    """Header 'time idac supply', then one row per time point, as ngspice's wrdata writes them."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise SystemExit(f"{path} holds fewer than two time points")
-    if lines[0].split() != COLUMNS:
-        raise SystemExit(f"{path}: header is '{lines[0].strip()}', not '{' '.join(COLUMNS)}'")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise SystemExit(f"{path}: unreadable number: {error}")
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS):
-        raise SystemExit(f"{path}: rows do not hold {len(COLUMNS)} numbers")
-    if not np.all(np.isfinite(table)):
-        raise SystemExit(f"{path}: non-finite value")
-    time, current, supply = table.T
-    if np.any(np.diff(time) <= 0):
-        raise SystemExit(f"{path}: time does not rise")
-    return time, current, supply
+    """Time, DAC current and supply from the deck's wrdata file."""
+    columns = named_columns(path, ("idac", "supply"), rows=3)
+    return columns["time"], columns["idac"], columns["supply"]
 
 
 def supply_reached(time, supply, band):
@@ -50,10 +33,10 @@ def supply_reached(time, supply, band):
     final = supply[-1]
     if final <= 0:
         raise ValueError("the supply ends at or below zero")
-    below = np.flatnonzero(np.abs(supply / final - 1) > band)
-    if below.size == 0:
+    outside = np.flatnonzero(np.abs(supply / final - 1) > band)
+    if outside.size == 0:
         raise ValueError("the supply never leaves its final value; the record holds no power-up")
-    return time[below[-1] + 1]
+    return time[outside[-1] + 1]
 
 
 def settling(time, current, supply, band, final_from):

@@ -257,8 +257,8 @@ Start-up:
 4. Wait at least 260 us after VDD and IREF have reached their values. The DAC gate filter settles
    in this time, and a calibration started earlier can time out or set a wrong TRIM. (``make
    powerup``: bias schematic and extracted DAC core from 0 V, VDD and IREF ramped in 1 us and in
-   20 us, five corners; the DAC current stays within 0.1% of its final value from 255.4 us after
-   the ramp at slow_hot on.)
+   20 us, five corners; the DAC current is within 0.1% of its final value for good at most
+   255.4 us after the ramp, at slow_hot.)
 5. Raise CAL_START. CAL_BUSY rises at the second rising edge of CLK after the edge that first
    samples CAL_START high.
 6. Wait until CAL_BUSY falls. The new TRIM, W1 and W0 are then in use, and the input may be

@@ -117,12 +117,20 @@ def test_missing_record_fails(tmp_path):
         powerup_post.read_record(tmp_path / "powerup_current.txt")
 
 
-@pytest.mark.parametrize("header", ["time idac", "time supply idac", "idac supply"])
-def test_wrong_header_fails(tmp_path, header):
+@pytest.mark.parametrize("header", ["time idac", "time idac current", "idac supply"])
+def test_a_missing_column_fails(tmp_path, header):
     time = grid()
     write_record(tmp_path / "record.txt", time, rising(time), supply(time), header=header)
     with pytest.raises(SystemExit):
         powerup_post.read_record(tmp_path / "record.txt")
+
+
+def test_columns_are_read_by_name(tmp_path):
+    time = grid(stop=10e-6)
+    write_record(tmp_path / "record.txt", time, supply(time), rising(time), header="time supply idac")
+    _, current, volts = powerup_post.read_record(tmp_path / "record.txt")
+    assert current == pytest.approx(rising(time), rel=1e-9)
+    assert volts == pytest.approx(supply(time), rel=1e-9)
 
 
 def edited_record(folder, row, edit):
