@@ -56,8 +56,8 @@ the ladder, then measures the DAC weights with that trim.
 ## Results
 
 Each figure names its run. "CI" is `.ci/run` on a clean clone of this design (`signoff run`, run
-folders under `build/signoff/`), which took 67 minutes on 8 cores and ended `SIGNOFF PASS` for both
-configurations, with every row met. "sim" is a `signoff sim` run of the bench while designing. "Extracted" means
+folders under `build/signoff/`), which ended `SIGNOFF PASS` for both configurations, with every row
+met; the last two CI runs gave the same figures. "sim" is a `signoff sim` run of the bench while designing. "Extracted" means
 that the deck simulates the drawn DAC core as Magic extracts it (capacitance only) and the rest of
 the circuit as hand-written netlists with estimated junction and wire loads; "schematic" means a
 deck without the DAC core; "model" means the behavioural model with its parameters from block
@@ -235,36 +235,39 @@ the model with a transistor sine record.
 
 ## Run time
 
-The whole-modulator transient has about 3000 equations and 400 transistors. The CI run of this
-design took 67 minutes on 8 cores and 431 CPU minutes (user time of `.ci/run`), over both the
-30-minute aim and the 240 CPU minutes that a smaller CI machine needs. Its first 70 minutes shared
-the machine with the three corner sine records. The sine record alone is about 33 CPU minutes (1098
-cycles at 1.8 s a cycle on an idle machine, 2.5 s on a loaded one), so no CI run can be shorter than
-that single transient. A later clean-clone run of the same circuits (commit bc82fb1, idle 8-core
-machine, every figure equal to the earlier run's) took 107 minutes and 752 CPU minutes, the sine
-record 66 minutes: on a machine that slow, CI ends only 13 minutes inside its 120-minute limit.
-Device bypass made the long transients 13% faster but cost the sine record 16 dB, so it is not used
-(doc/notes/device-bypass-sine.rst).
+The whole-modulator transient has about 3000 equations and 400 transistors. The last clean-clone
+CI run (commit bc82fb1, an idle 8-core machine, every figure equal to the run before it) took 107
+minutes and 752 CPU minutes (user time of `.ci/run`). That is over the 30-minute aim, over the 240
+CPU minutes that a smaller CI machine needs, and only 13 minutes inside CI's 120-minute limit. The
+run before it, on a faster machine, took 67 minutes and 431 CPU minutes. The sine record alone is
+one transient of 1098 cycles (33 CPU minutes on the faster machine, 66 on this one), so no CI run
+can be shorter than it. Device bypass made the long transients 13% faster but cost the sine record
+16 dB, so it is not used (doc/notes/device-bypass-sine.rst).
 
-The table gives each bench's CPU minutes per run from single runs while designing, so it is an
-estimate; on the loaded CI machine the total came out about a quarter higher.
+"Design" is each bench's CPU minutes from single runs while designing, on the faster machine.
+"CI" is the CI run of bc82fb1: for each bench, the minutes from the first to the last file of each
+run folder, added over its runs. The runs are single-threaded and eight shared eight cores, so
+this is close to their CPU time; the rows it covers add up to 744 of the 752 CPU minutes. Faults,
+flow, logic and tests leave no such folders, and their share was not measured in that run.
 
-| Bench | Runs | CPU minutes a run | CPU minutes |
+| Bench | Runs | Design: CPU minutes | CI: minutes |
 |---|---|---|---|
-| sine | 1 | about 33 (1098 cycles) | 33 |
-| yield | 400 draws and 2 nominal extractions | 0.19 (11 s a draw) | 77 |
-| calmode | 5 | 18 to 24 on a loaded machine (480 cycles with tuning, every plate of C1 saved) | about 105 |
-| modulator (transient, extraction and model) | 5 | about 9.3 | 47 |
-| modulator_5m | 5 | about 9 | 45 |
-| tuning (two decks) | 10 | about 4.2 | 42 |
-| int1_loop, int2_loop, noise, summer_step, comparator, retime | 60 | under 1 | 15 |
-| faults (ota1_pm, logic_bench, and the model bench at five corners with R2 halved) | | | 15 |
-| flow | 1 | 12 | 12 |
-| model | 5 | about 1.6 | 8 |
-| quantizer_trip | 60 (30 samples at two corners) | 0.13 | 8 |
-| logic, reset, dac.toml, tests | | | 4 |
-| total | | | about 411 |
+| yield | 400 draws and 2 nominal extractions | 77 (11 s a draw) | 176.5 |
+| calmode | 5 | about 105 (480 cycles with tuning, every plate of C1 saved) | 167.6 |
+| modulator (transient, extraction and model) | 5 | 47 | 89.2 |
+| modulator_5m | 5 | 45 | 81.4 |
+| tuning (two decks) | 10 | 42 | 71.2 |
+| sine | 1 | 33 (1098 cycles) | 65.6 |
+| comparator | 15 (10 samples at tt, five corners) | under 15 with the benches below | 54.9 |
+| int1_loop, int2_loop, noise, summer_step, retime | 40 | | 6.3 |
+| quantizer_trip | 60 (30 samples at two corners) | 8 | 20.5 |
+| model | 5 | 8 | 11.4 |
+| faults (ota1_pm, logic_bench, and the model bench at five corners with R2 halved) | | 15 | not measured (320 s of wall time) |
+| flow | 1 | 12 | not measured |
+| logic, reset, dac.toml, tests | | 4 | not measured |
+| total | | about 411 | 752 (user time of `.ci/run`) |
 
+The budget of 200 CPU minutes (240 at most) is not met, by a factor of three on this machine.
 The tuning bench's split into two decks saved about 23 CPU minutes. The next places to cut are the
 calibration bench, whose 32 settling and 64 counted cycles a step could shrink now that the end
 state is removed by charge balance, and the modulator bench's transient, whose extraction repeats
