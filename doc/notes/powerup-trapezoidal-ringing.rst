@@ -7,8 +7,9 @@ current that alternated between 8.8959 and 8.8859 uA from one time point to the 
 record's end, 1 ms after power-up: 0.11%, wider than the 0.1% band that the record measures. Its
 mean, 8.8909 uA, was right, but the settling time read 226.5 us, set by the alternation.
 
-Cause: the trapezoidal rule's undamped point-to-point ringing on the current of the sources that
-hold the DAC outputs, at time steps far longer than the circuit's own time constants.
+Cause: the trapezoidal rule does not damp point-to-point ringing of a current when the time step
+is far longer than the circuit's own time constants, as it is here once the supply has settled.
+Gear integration removed it, which points there; the node that rings was not traced.
 
 Fix: the deck integrates with Gear at reltol 1e-4. The current is then smooth to 1e-10, its final
 value stays 8.8909 uA, and the settling time reads 203.75 us at tt. A 0.5 us step at reltol 1e-5
