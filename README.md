@@ -235,9 +235,10 @@ the model with a transistor sine record.
 
 ## Run time
 
-The whole-modulator transient has about 3000 equations and 400 transistors. The last clean-clone
-CI run (commit bc82fb1, an idle 8-core machine, every figure equal to the run before it) took 107
-minutes and 752 CPU minutes (user time of `.ci/run`). That is over the 30-minute aim, over the 240
+The whole-modulator transient has about 3000 equations and 400 transistors. A clean-clone CI run
+(commit bc82fb1, an idle 8-core machine, every figure equal to the run before it) took 107
+minutes and 752 CPU minutes (user time of `.ci/run`); the next, of 45779d4 on the same machine
+with the same figures, 96 minutes and 685 CPU minutes. That is over the 30-minute aim, over the 240
 CPU minutes that a smaller CI machine needs, and only 13 minutes inside CI's 120-minute limit. The
 run before it, on a faster machine, took 67 minutes and 431 CPU minutes. The sine record alone is
 one transient of 1098 cycles (33 CPU minutes on the faster machine, 66 on this one), so no CI run
